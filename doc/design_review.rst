@@ -1,0 +1,91 @@
+grip-tandem: design review of the plan
+======================================
+
+The plan (blocks, budgets, benches) was reviewed before any circuit was designed, by reviewers
+who had only the specification and the plan, each working concrete cases through it by hand; a
+second reading of the plan added two more cases (S1, S2). This table keeps each case that held,
+the fix, and the test or run that covers it. "Open" means listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - Thin-oxide overstress: the tank swings to vdd + A/2 (2.4-2.6 V); a varactor gate on the
+       tank with its channel at vtune = 0, or a switch gate at 0 with its channel on the tank,
+       sees 2.1-2.6 V, and no signoff check looks at device voltages.
+     - high
+     - Varactor gates AC-coupled through MIM and biased from gt_bias (vbv, vbs); the fine
+       branch AC-coupled so the switch channel sits at vdd/2 (see S2).
+     - bench stress; own row device_voltage (stress.vox_max_v <= 1.98 V), every corner
+   * - R2
+     - Lopsided fine branch (Rf then TG) puts 58 fF more on one tank: -16.6 MHz, -9 deg in the
+       fine range at Vd = 0, in every mismatch sample.
+     - high
+     - Each fine branch is Rf/2 - Cs - TG - Cs - Rf/2, mirror-symmetric about the TG, with a
+       bias resistor on each TG terminal.
+     - bench fine, own row fine_phase0 (within +-1 deg), every corner; bench offset, 30 samples
+   * - R3
+     - Planted faults inside gt_core that a schematic-only patch cannot reach once the core is
+       simulated from its layout; a floating gate crashes instead of failing a row.
+     - high
+     - The circuit fault ties the slipped gate to vss; once gt_core is drawn each circuit fault
+       becomes one patch to schematic and layout script with build = "make layout".
+     - signoff's faults check (the TG fault now; the others are open)
+   * - R4
+     - The model would take the drawn coupling resistance and a small-signal C, missing the
+       corners' +-11 % poly spread: 5-8 deg of model error at two corners.
+     - high
+     - Model bench to measure the coupler's path resistance at the tank common mode and C from
+       the locked frequency.
+     - open: the model and its bench are a later step
+   * - R5
+     - Blind bisection of the wide bench leaves 12-18 % of the lock range unresolved and can
+       report 55-58 deg for a pair that locks to 88 deg.
+     - high
+     - One run near 30 deg predicts the edge; bisection inside 0.7-1.3 of it to a 2 % bracket;
+       an edge outside the bracket, or a failed measurement, ends the bench non-zero.
+     - bench wide (prints its brackets); tests/test_meas_search.py
+   * - R6
+     - Tuning: a single varactor segment turns over in 0.4 V, so Kvco at vdd/2 is 440-510
+       MHz/V and a fixed Vd lands at different phases per corner.
+     - high
+     - Two varactor segments with gate biases 0.65 V apart (vbv, vbs); every bench that needs a
+       phase finds its own corner's Vd (wide, startup).
+     - band bench; wide and startup benches per corner
+   * - R7
+     - CPU budget priced from a schematic run only.
+     - medium
+     - 150-ns runs wherever the phase settles; 400 ns only for wide and startup; two ngspice at
+       a time in the command benches; CI prints each configuration's wall time.
+     - the landing's CI time
+   * - R8
+     - Start-up measured at one tuning and one seed understates the worst phase capture.
+     - low
+     - The startup bench finds its corner's Vd for +60 and -60 deg and runs both, and the fine
+       range at Vd = 0, each with three fixed trrandom seeds; the worst is taken.
+     - startup row, every corner
+   * - R9
+     - Rfine/Rwide <= 0.40 at every corner is unreachable (poly x1.11, TG x1.29 at ss_cold).
+     - low
+     - Budget kept at tt; the specification's 0.5 is the row.
+     - fine_sensitivity, every corner
+   * - S1
+     - Steering is proven at vdd/2 common mode only: at ff_hot and ss_cold that is out of the
+       band, and at a band edge the tuning left for the detuning can cap the phase below 60 deg.
+     - high
+     - Not built yet: the wide and startup benches still run at vdd/2 common mode.
+     - open (signoff/pending)
+   * - S2
+     - The fine-branch switch held at the tanks' vdd common mode uses the whole 1.98 V at DC,
+       and at 60 deg in the wide range its ends differ by 0.3 V more; the stress bench never
+       steers the phase.
+     - high
+     - The fine branch is AC-coupled through 2 pF MIMs and its switch channel biased at vdd/2
+       (vbs), so each terminal swings vdd/2 +- A/2. Stress runs at +-60 deg are not built yet.
+     - stress bench (Vd = 0); the +-60 deg stress runs are open (signoff/pending)

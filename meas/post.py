@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Figures of a bench from its ngspice waveform files.
+
+usage: post.py BENCH [DIR]     (DIR defaults to $SIGNOFF_DIR)
+BENCH: pair | band | fine | offset | startup | stress
+Prints one `name = number` line per figure; on any measurement error prints
+the reason on stderr and exits 2 (usage errors exit 1).
+startup reads every startup_*.txt in DIR and the enable-edge time (s) from
+t_enable.txt.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gt_meas import MeasureError, benches  # noqa: E402
+
+
+def startup(d):
+    d = Path(d)
+    files = sorted(d.glob("startup_*.txt"))
+    t_en = benches.read_number(d / "t_enable.txt")
+    worst, per = benches.settle(files, t_en)
+    figs = [("settle_ns", worst)]
+    figs += [(f"settle_ns_{Path(f).stem[len('startup_'):]}", v) for f, v in per.items()]
+    return figs
+
+
+def stress(d):
+    figs, (run, a, b) = benches.stress(d)
+    print(f"# largest in run {run[len('stress_'):]}: {a} - {b}")
+    return figs
+
+
+BENCHES = {"stress": stress, "pair": benches.pair, "band": benches.band, "fine": benches.fine,
+           "offset": benches.offset, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
+        return 1
+    d = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        print("post.py: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figs = BENCHES[argv[1]](d)
+    except MeasureError as exc:
+        print(f"post.py {argv[1]}: {exc}", file=sys.stderr)
+        return 2
+    for name, value in figs:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
