@@ -10,7 +10,7 @@
 * Current chain: ibias (20 uA) -> MN1 diode -> MN2 (x5, 100 uA) -> MP1 pfet diode
 *   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/15 of a tail, 1/5 of a sink).
 * vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink), so the
-*   outputs can source mA into their RC loads at start-up yet draw only ~0.15 mA static.
+*   outputs can source mA into their RC loads at start-up yet draw only ~0.2 mA static.
 * Rule kept: no pfet at L=0.15 (it leaks ~50 nA/um at ff, 85 C; L=0.25 leaks < 1 pA/um).
 * Junction geometry: 0.29 um diffusion extension per finger side, internal diffusions shared
 *   (ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29, perimeters alike).
@@ -19,16 +19,16 @@
 .subckt gt_bias ibias en vbn vbb vbv vbs vdd vss
 
 *---------------------------------------------------------------- enable
+* en is filtered first: 20 k (res_high_po) and ~55 fF, tau ~1 ns. A 100 ps edge on the pin fed
+* through XIN1's gate-drain cap pushed enb 40 mV above vdd (2.02 V on every enb-gated nfet at
+* ff/85 C/1.98 V); after the filter the edge is slower than the inverter, so enb stays on the rails
+XREN en eni vss sky130_fd_pr__res_high_po w=1 l=60.4
+XCEN eni vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * two small inverters: enb = not en, ena = en buffered; they only drive switch gates
-XIN1P enb en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN1N enb en  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIN1P enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1N enb eni vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIN2P ena enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2N ena enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enk = not ena: falls just after the power-down pull-ups release, and through XCKV
-* kicks the vbv pull-up gate from vdd to near its threshold (removes ~10 ns of dead time);
-* the opposite kick at power-down lands while dvo is still at its ~1.2 V operating point
-XIN3P enk ena vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN3N enk ena vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *---------------------------------------------------------------- reference input
 * series switch: opens the reference path in power-down (ibias then floats to vref, no current)
@@ -70,9 +70,10 @@ XSWV tv enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4
 XRV1 tv  rv1  vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV2 rv1 refv vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV3 refv ndv vss sky130_fd_pr__res_high_po w=1 l=152.7
-* soft start: 0.1 pF on the 33 k divider source resistance (tau ~3 ns) rounds the refv step so
-* the buffer does not overshoot past 1.6 V at ff/85 C/1.98 V
-XCR refv vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* soft start: 50 fF on the 33 k divider source resistance rounds the refv step: vbv peaks at
+* 1.68 V at ff/85 C/1.98 V (1.69 V without it). 0.1 pF gave 1.65 V but, with the slow XMV gate,
+* held the start back to 42 ns (2 %) at ss/-20 C/1.62 V
+XCR refv vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * offset diode, fed ~8 uA by the 150 k divider: ~0.2 uA/um at L=0.5, VGS ~ Vth + 0.03 V.
 * RETUNE the vbv offset with this width only (x2 in W -> about -30 mV on vbv)
 XMV ndv ndv vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -94,9 +95,10 @@ XVM2 dvo dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=2
 XVO vbv dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * static sink 40 uA = 2x MN1: class-A bias of the pull-up (65 uA with the divider)
 XVS vbv n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* power-down: pull-up gate to vdd (weak, W=0.5 L=2: a slow rise keeps the Miller and kick
-* caps from driving vbv below vss or dvo above vdd on the power-down edge), output to vss
-XVPU dvo ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* power-down: pull-up gate to vdd, output to vss. L=0.25, not 2: the L=2 gate (8 fF) kicked dvo
+* 30 mV above vdd when ena rose (XVO gate-drain 2.01 V at ff/85 C); W=0.5 is ample to hold dvo
+* at vdd (power-down current 7 nA at ff/85 C)
+XVPU dvo ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XVPD vbv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---------------------------------------------------------------- vbs reference
@@ -123,21 +125,24 @@ XSA1 dsa fbs  tss vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=
 XSA2 dso refs tss vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSM1 dsa dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSM2 dso dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* pull-up: peak need ~0.2 mA into 4 x (20k + 2p)
-XSO vbs dso vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* static sink 20 uA = 1x MN1 (absorbs the ~9 uA from the feedback divider too)
-XSS vbs n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XSPU dso ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pull-up: the load is 4 x (2k + 6p) (varactor segment B) and 4 x (20k + 2p), 32 pF in all;
+* W=48 sources ~1 mA at ss/-20 C/1.62 V to slew it to 0.8 V within the 100 ns budget (W=16: 100 ns)
+XSO vbs dso vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=12 ad=6.96 as=7.54 pd=55.16 ps=59.8
+* static sink 60 uA = 3x MN1 (the feedback divider adds ~9 uA): XSO then runs ~50 uA, and its gm
+* puts the output pole (gm/32 pF) far enough above the ~12 MHz crossover for 52 deg of margin
+* (1x MN1: 11 uA in XSO, 38 deg at ff/85 C)
+XSS vbs n1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* power-down pull-up of dso: L=0.25 for the same reason as XVPU
+XSPU dso ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSPD vbs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---------------------------------------------------------------- compensation
-* vbs: Miller cap across the pull-up (dominant pole at dso; loop ~30 MHz with the 5 k
-*      high-frequency load), without it the loop rings for ~100 ns
+* vbs: Miller cap across the pull-up, 0.3 pF (dominant pole at dso; crossover 11-13 MHz); a larger
+*      one lowers the margin (0.45 pF: 44 deg at ff/85 C), the load's RC zeros being above it
 XCCS dso vbs sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-* vbv: Miller cap, 70 fF: enough damping at ff/85 C (peak < 1.6 V), small enough to slew at ss
+* vbv: Miller cap, 70 fF: 56 deg of phase margin at every corner, small enough to slew at ss.
+* No start-up kick on dvo: a kick cap from an inverter (tried) pulled vbv 0.11 V below vss
+* through this cap at enable and dvo 43 mV above vdd at power-down (2.09 V, 2.02 V on XVO)
 XCCV dvo vbv sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
-* start-up kick from enk (see enable section): dV = vdd*Ck/(Ck + C(gate node)) ~ 0.65 V.
-* (none on dso: through XCCS it would drive vbs ~0.4 V below vss; vbs has time to spare)
-XCKV enk dvo sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 .ends gt_bias

@@ -61,18 +61,18 @@ XRB2 gb2 vbs vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 XCF1 tp tn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 
-* tuning divider and filter: the varactor channels sit at vtf = 0.70 * vtune (140 kOhm of
-* res_high_po, 42.7 k over 97.7 k). It maps the segments' turnovers (0.35 V and 0.8 V of vtf) to
-* 0.5 V and 1.15 V of the pin, so the band sits in the middle of the pin's range at every corner
-* (tuning above vdd/2 was 95 MHz without it: see the failures note); it also scales Kvco by 0.7.
-* It draws vtune / 140 kOhm from the pin (13 uA at 1.8 V), also in power-down, and needs no
-* settling at enable. 20 pF (four 50 x 50 um MIMs) with the divider's 29 kOhm put the pole at
-* 270 kHz, so the divider's noise at 1 MHz offset is about 4x down; a step of the pin settles with
-* tau = 0.6 us.
-XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=0.35 l=45
-XRT2 vtf vss vss sky130_fd_pr__res_high_po w=0.35 l=105
-XCTa vtf vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCTb vtf vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCTc vtf vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCTd vtf vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* tuning divider: the varactor channels sit at vtf = 0.67 * vtune, where vtune is the pin's
+* source voltage: 15.1 k to vss below 2.4 k of res_high_po, with the pins' specified 5 kOhm
+* source on top (0.86 of the pin's own voltage; a stiffer source raises Kvco by up to 28 %).
+* It maps the segments' turnovers (0.35 V and 0.8 V of vtf) to about 0.5 V and 1.2 V of the pin,
+* so the band sits inside the pin's range at every corner (tuning above vdd/2 was 95 MHz without
+* it: see the failures note), and scales Kvco by 0.67. It draws vtune / 22.5 kOhm from the pin's
+* source (80 uA at 1.8 V), also in power-down. Its Thevenin resistance (5 kOhm with the source)
+* and the 4-7 pF on vtf (varactor channels, 2 pF of MIM) give tau = 20-35 ns, so the varactors'
+* gate current, which only flows once the pair oscillates (about 1 uA), and the charge their
+* channels take when the gate biases rise at enable, settle within the start-up time. Dividers of
+* 140 kOhm and 35 kOhm let the phase creep for 0.3-2 us after enable (failures note).
+XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=9.5
+XRT2 vtf vss vss sky130_fd_pr__res_high_po w=1.41 l=64.3
+XCT vtf vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 .ends gt_osc

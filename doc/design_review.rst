@@ -34,16 +34,18 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - Planted faults inside gt_core that a schematic-only patch cannot reach once the core is
        simulated from its layout; a floating gate crashes instead of failing a row.
      - high
-     - The circuit fault ties the slipped gate to vss; once gt_core is drawn each circuit fault
-       becomes one patch to schematic and layout script with build = "make layout".
-     - signoff's faults check (the TG fault now; the others are open)
+     - The circuit fault ties the slipped gate to vss (the switch's pfet gates, fine branch stuck
+       on); once gt_core is drawn each circuit fault becomes one patch to schematic and layout
+       script with build = "make layout".
+     - signoff's faults check: tg_pfet_gate_to_vss fails fine_sensitivity; the detuning-sign and
+       layout faults are open (signoff/pending)
    * - R4
      - The model would take the drawn coupling resistance and a small-signal C, missing the
        corners' +-11 % poly spread: 5-8 deg of model error at two corners.
      - high
      - Model bench to measure the coupler's path resistance at the tank common mode and C from
        the locked frequency.
-     - open: the model and its bench are a later step
+     - open: the model and its bench are a later step (signoff/pending)
    * - R5
      - Blind bisection of the wide bench leaves 12-18 % of the lock range unresolved and can
        report 55-58 deg for a pair that locks to 88 deg.
@@ -55,8 +57,9 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - Tuning: a single varactor segment turns over in 0.4 V, so Kvco at vdd/2 is 440-510
        MHz/V and a fixed Vd lands at different phases per corner.
      - high
-     - Two varactor segments with gate biases 0.65 V apart (vbv, vbs); every bench that needs a
-       phase finds its own corner's Vd (wide, startup).
+     - Two varactor segments with gate biases 0.6 V apart (vbv, vbs), and the varactor channels
+       at 0.67 of the pin through a divider; every bench that needs a phase finds its own
+       corner's Vd (wide, startup, stress).
      - band bench; wide and startup benches per corner
    * - R7
      - CPU budget priced from a schematic run only.
@@ -67,8 +70,9 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
    * - R8
      - Start-up measured at one tuning and one seed understates the worst phase capture.
      - low
-     - The startup bench finds its corner's Vd for +60 and -60 deg and runs both, and the fine
-       range at Vd = 0, each with three fixed trrandom seeds; the worst is taken.
+     - The startup bench finds its corner's Vd for +60 and -60 deg (within 1 deg) and runs both,
+       and the fine range at Vd = 0, each with three fixed trrandom seeds, at both band edges; the
+       worst is taken, against the steady state of an enabled-from-start run.
      - startup row, every corner
    * - R9
      - Rfine/Rwide <= 0.40 at every corner is unreachable (poly x1.11, TG x1.29 at ss_cold).
@@ -79,13 +83,17 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - Steering is proven at vdd/2 common mode only: at ff_hot and ss_cold that is out of the
        band, and at a band edge the tuning left for the detuning can cap the phase below 60 deg.
      - high
-     - Not built yet: the wide and startup benches still run at vdd/2 common mode.
-     - open (signoff/pending)
+     - The wide and startup benches first find the common modes that put the locked pair at
+       2400 and 2483.5 MHz (150-ns runs, secant) and steer at both; a Vd that would take a pin
+       outside 0..vdd counts as not reached. The band is centred in the pins' range by the tuning
+       divider (margins of about 50 to 150 MHz a side).
+     - benches wide (reach and amplitude at both band edges) and startup (both edges); band row
    * - S2
      - The fine-branch switch held at the tanks' vdd common mode uses the whole 1.98 V at DC,
        and at 60 deg in the wide range its ends differ by 0.3 V more; the stress bench never
        steers the phase.
      - high
      - The fine branch is AC-coupled through 2 pF MIMs and its switch channel biased at vdd/2
-       (vbs), so each terminal swings vdd/2 +- A/2. Stress runs at +-60 deg are not built yet.
-     - stress bench (Vd = 0); the +-60 deg stress runs are open (signoff/pending)
+       (vbs), so each terminal swings vdd/2 +- A/2. The stress bench also runs at +60 and -60 deg
+       in both ranges (Vd found per corner).
+     - stress bench; own row device_voltage, every corner

@@ -6,14 +6,13 @@ two runs at a time, 150 ns each, and prints each run's locked frequency, phase a
 amplitude over the last 50 ns. Its runs are in build/demo/. It is a demonstration, not a
 sign-off: `signoff run` (make test) is.
 """
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import MeasureError, osc  # noqa: E402
-from gt_meas.deck import ROOT, pair_deck, run_many  # noqa: E402
+from gt_meas import osc  # noqa: E402
+from gt_meas.deck import ROOT, pair_deck, plain_setup, run_cli, run_many  # noqa: E402
 from gt_meas.wave import read_wrdata  # noqa: E402
 
 VDS = (-0.10, -0.06, 0.0, 0.06, 0.10)
@@ -31,16 +30,7 @@ wrdata demo.txt %s
 
 
 def main():
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    out = ROOT / "build" / "demo"
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "header.spice").write_text(
-        f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n")
-    (out / "cells.spice").write_text("".join(
-        f".include {ROOT}/design/{c}.spice\n" for c in ("gt_core", "gt_bias", "gt_buf")))
-    (out / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    os.environ.update(SIGNOFF_HEADER=str(out / "header.spice"),
-                      SIGNOFF_NETLIST=str(out / "cells.spice"), SPICE_USERINIT_DIR=str(out))
+    out = plain_setup(ROOT / "build" / "demo")
     jobs = []
     for vd in VDS:
         p = {"vd": f"{vd:.6g}", "vt1": "{vdd/2-vd/2}", "vt2": "{vdd/2+vd/2}", "rng": 0}
@@ -60,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as exc:
-        print(f"demo: {exc}", file=sys.stderr)
-        sys.exit(2)
+    run_cli(main, "demo")

@@ -2,7 +2,7 @@
 """Figures of a bench from its ngspice waveform files.
 
 usage: post.py BENCH [DIR]     (DIR defaults to $SIGNOFF_DIR)
-BENCH: pair | band | fine | offset | startup | stress
+BENCH: pair | band | fine | offset | startup
 Prints one `name = number` line per figure; on any measurement error prints
 the reason on stderr and exits 2 (usage errors exit 1).
 startup reads every startup_*.txt in DIR and the enable-edge time (s) from
@@ -27,13 +27,7 @@ def startup(d):
     return figs
 
 
-def stress(d):
-    figs, (run, a, b) = benches.stress(d)
-    print(f"# largest in run {run[len('stress_'):]}: {a} - {b}")
-    return figs
-
-
-BENCHES = {"stress": stress, "pair": benches.pair, "band": benches.band, "fine": benches.fine,
+BENCHES = {"pair": benches.pair, "band": benches.band, "fine": benches.fine,
            "offset": benches.offset, "startup": startup}
 
 

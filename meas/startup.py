@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """startup: command bench of grip-tandem's wake-up (design review R8).
 
-1. One run in the wide range at Vd = VD0 (enabled from the start, 150 ns) gives this corner's
-   slope: Vd(60 deg) = VD0 * sin(60 deg) / sin(phase).
+0. The common modes of the tuning pins that put the locked pair at the band's edges, 2400 and
+   2483.5 MHz, are found with 150-ns runs (gt_meas.bandcm; second review case 1). Every later
+   step runs at both.
+1. At each common mode, the Vd that steers the pair (enabled from the start, wide range) to
+   60 deg within 1 deg: 200-ns runs, sine law then secant (gt_meas.search.vd_for_phase).
+   -60 deg uses the same |Vd| (the network is symmetric); its start-up runs' final phases are
+   printed.
 2. Start-up runs from the enable edge (en rises 0.1-0.2 ns through the pin's 1 kOhm; t_enable is
    its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) and
    at Vd = 0 in the fine range, each with three fixed trrandom seeds, 400 ns each.
@@ -11,32 +16,23 @@
    sqrt(4 k T / Rp * 1 / (2 * 50 ps)) at 300 K (sized from Rp, not from a .noise run). It keeps a
    realistic seed on the tanks until the pair has gain.
 Prints t_settle_ns (the worst run: both amplitudes within 1 dB and the phase within 5 deg of final,
-to stay), and each run's time. Exits non-zero on any failed simulation or measurement.
+to stay), and each run's time. "Final" is the steady state, not the run's own end: for +-60 deg
+the phase and amplitudes of the enabled-from-start run that found Vd(60) (mirrored for -60), for
+Vd = 0 a phase of zero (the pair is symmetric at a corner) and the run's own final amplitudes;
+so a drift slower than the 400-ns run cannot pass for settled. Exits non-zero on any failed simulation or measurement.
 """
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import MeasureError, benches  # noqa: E402
-from gt_meas.deck import env, pair_deck, run_many  # noqa: E402
+from gt_meas import MeasureError, benches, osc  # noqa: E402
+from gt_meas.deck import band_cms, env, pair_deck, run_cli, run_many, steer  # noqa: E402
 
-VD0 = 0.06
+EDGE = {2400.0: "lo", 2483.5: "hi"}   # names of the band's edges in the printed figures
 SEEDS = (11, 23, 37)
 T_ENABLE = 0.15e-9
 OUTS = "v(out1p) v(out1n) v(out2p) v(out2n)"
-
-SLOPE_BODY = """ven en_src 0 {vdd}
-.ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
-.control
-save out1p out1n out2p out2n
-tran 5p 150n 0 5p
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-wrdata slope.txt %s
-.endc""" % OUTS
 
 START_BODY = """ven en_src 0 pwl(0 0 100p 0 200p {vdd})
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
@@ -56,34 +52,46 @@ wrdata %s %s
 
 def main():
     out = Path(env("SIGNOFF_DIR"))
-    params = {"vd": f"{VD0:.6g}", "vt1": "{vdd/2-vd/2}", "vt2": "{vdd/2+vd/2}", "rng": 0}
-    (f,) = run_many([(out / "slope", pair_deck("startup: slope run", params, SLOPE_BODY),
-                      ["slope.txt"])])
-    ph = benches.locked_lock(f / "slope.txt").phase_deg
-    if not 5.0 < ph < 85.0:
-        raise MeasureError(f"slope run: phase {ph:.2f} deg at Vd = {VD0} V, no usable slope")
-    vd60 = VD0 * math.sin(math.radians(60.0)) / math.sin(math.radians(ph))
-    print(f"vd60_mv = {vd60 * 1e3:.5g}")
-    cases = [("wide_p60", vd60, 0), ("wide_n60", -vd60, 0), ("fine_0", 0.0, 1)]
+    cms, _ = band_cms(out)
+    edges = [(EDGE[t], vcm) for t, (vcm, _f) in sorted(cms.items())]
+    for name, vcm in edges:
+        print(f"vcm_{name}_v = {vcm:.5g}")
+    found = steer(out, [(f"vd60_{name}", vcm, 0, 60.0) for name, vcm in edges])
+    cases = []
+    refs_of = {}
+    for name, vcm in edges:
+        vd60, ph, runs, folder = found[f"vd60_{name}"]
+        # the steady state at +Vd(60) from that 200-ns run (enabled from the start); -Vd(60)
+        # is its mirror image: the cores' roles and the phase's sign swap
+        t, d1, d2 = benches.load_pair(folder / "freq.txt")
+        a1, a2 = (osc.amplitude(t, d, t[-1] - 50e-9, t[-1]) for d in (d1, d2))
+        refs_of[f"{name}_wide_p60"] = (a1, a2, ph)
+        refs_of[f"{name}_wide_n60"] = (a2, a1, -ph)
+        refs_of[f"{name}_fine_0"] = (None, None, 0.0)   # Vd = 0: zero by symmetry
+        print(f"vd60_{name}_mv = {vd60 * 1e3:.5g}")
+        print(f"# {name}: {len(runs)} runs to find Vd(60 deg): phase {ph:.2f} deg")
+        cases += [(f"{name}_wide_p60", vcm, vd60, 0), (f"{name}_wide_n60", vcm, -vd60, 0),
+                  (f"{name}_fine_0", vcm, 0.0, 1)]
     jobs = []
-    for name, vd, rng in cases:
+    for name, vcm, vd, rng in cases:
+        if not (0.0 <= vcm - abs(vd) / 2 and vcm + abs(vd) / 2 <= float(env("SIGNOFF_VDD"))):
+            raise MeasureError(f"{name}: Vd = {vd:+.4f} V at {vcm:.4f} V takes a pin outside 0..vdd")
         for seed in SEEDS:
             tag = f"{name}_s{seed}"
-            p = {"vd": f"{vd:.6g}", "vt1": "{vdd/2-vd/2}", "vt2": "{vdd/2+vd/2}", "rng": rng}
+            p = {"vd": f"{vd:.6g}", "vt1": f"{{{vcm:.6g}-vd/2}}", "vt2": f"{{{vcm:.6g}+vd/2}}",
+                 "rng": rng}
             body = START_BODY % (seed, f"startup_{tag}.txt", OUTS)
             jobs.append((out / tag, pair_deck(f"startup {tag}", p, body), [f"startup_{tag}.txt"]))
     folders = run_many(jobs)
     files = [fo / f"startup_{fo.name}.txt" for fo in folders]
-    worst, per = benches.settle(files, T_ENABLE)
+    refs = {str(fi): refs_of[fi.parent.name.rsplit("_s", 1)[0]] for fi in files}
+    worst, per = benches.settle(files, T_ENABLE, refs)
     for fi in files:
         print(f"settle_{fi.parent.name}_ns = {per[str(fi)]:.4g}")
+        print(f"# {fi.parent.name}: final phase {benches.lock_of(fi).phase_deg:+.2f} deg")
     print(f"t_settle_ns = {worst:.5g}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as exc:
-        print(f"startup: {exc}", file=sys.stderr)
-        sys.exit(2)
+    run_cli(main, "startup")

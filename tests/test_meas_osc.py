@@ -127,3 +127,20 @@ def test_settle_not_settled_raises():
     ph = 30.0 + 200.0 * T / T_RUN                     # 27 deg in the last 20 ns
     with pytest.raises(MeasureError, match="end of the run"):
         osc.settle(T, sig(), sig(phase_deg=ph), T_EN)
+
+
+def test_settle_against_a_reference_steady_state():
+    # the run settles to 30 deg by its own end, but the steady state (from a separate run) is
+    # 38 deg: against that reference the run never comes within 5 deg, which must fail
+    x = np.clip(T - T_EN, 0.0, None)
+    ph = 30.0 + 60.0 * np.exp(-x / 2e-9)
+    own = osc.settle(T, sig(), sig(phase_deg=ph), T_EN)
+    assert own.phase_s == pytest.approx(np.log(12) * 2e-9, abs=1e-9)
+    with pytest.raises(MeasureError, match="end of the run"):
+        osc.settle(T, sig(), sig(phase_deg=ph), T_EN, ref=(None, None, 38.0))
+    # a reference 3 deg below still passes, later: within 5 deg of 27 needs 60 e^-x/tau < 2
+    near = osc.settle(T, sig(), sig(phase_deg=ph), T_EN, ref=(None, None, 27.0))
+    assert near.phase_s == pytest.approx(np.log(30) * 2e-9, abs=1e-9)
+    # an amplitude reference twice the run's amplitude is 6 dB off: fails
+    with pytest.raises(MeasureError, match="end of the run"):
+        osc.settle(T, sig(), sig(), T_EN, ref=(2 * AMP, None, None))

@@ -124,3 +124,53 @@ def test_both_sides_failure_propagates():
     sim.minus.fail_at = 2
     with pytest.raises(RuntimeError):
         find_edges_both(sim, 0.8 * VE)
+
+
+# --- vd_for_phase: the Vd that steers the pair to a given phase --------------------------------
+from types import SimpleNamespace  # noqa: E402
+
+from gt_meas.search import vd_for_phase  # noqa: E402
+
+
+def steer_pair(ve, bend=1.0):
+    """Locked phase = asin((|Vd|/ve)^bend) with the sign of Vd, unlocked beyond ve; bend < 1
+    makes the curve more linear than the sine law (as the transistors' is)."""
+    def run(vd):
+        x = abs(vd) / ve
+        if x >= 1.0:
+            return SimpleNamespace(locked=False, phase_deg=float("nan"))
+        return SimpleNamespace(locked=True,
+                               phase_deg=math.copysign(math.degrees(math.asin(x ** bend)), vd))
+    return run
+
+
+@pytest.mark.parametrize("bend", [1.0, 0.8, 1.2])
+@pytest.mark.parametrize("target", [60.0, -60.0])
+def test_vd_for_phase_lands_within_tolerance(bend, target):
+    run = steer_pair(0.15, bend)
+    vd, ph, runs = vd_for_phase(run, 0.06, target)
+    assert abs(ph - target) <= 1.0
+    assert math.copysign(1, vd) == math.copysign(1, target)
+    exact = 0.15 * math.sin(math.radians(60.0)) ** (1.0 / bend)
+    assert abs(abs(vd) - exact) < 0.01 * exact
+    assert len(runs) <= 6
+
+
+def test_vd_for_phase_recovers_from_an_unlocked_run():
+    # a probe near the edge whose sine-law step overshoots past the edge
+    vd, ph, runs = vd_for_phase(steer_pair(0.1, 0.7), 0.09, 60.0)
+    assert abs(ph - 60.0) <= 1.0
+
+
+def test_vd_for_phase_wrong_sign_fails():
+    def run(vd):
+        return SimpleNamespace(locked=True, phase_deg=-20.0 if vd > 0 else 20.0)
+    with pytest.raises(MeasureError):
+        vd_for_phase(run, 0.06, 60.0)
+
+
+def test_vd_for_phase_failed_run_propagates():
+    def run(vd):
+        raise MeasureError("ngspice failed")
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        vd_for_phase(run, 0.06, 60.0)

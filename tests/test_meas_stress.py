@@ -1,5 +1,4 @@
 """The stress figure: largest terminal-pair voltage over runs, with known answers."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,8 +7,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 from gt_meas import MeasureError, benches  # noqa: E402
-
-POST = Path(__file__).resolve().parents[1] / "meas" / "post.py"
 
 
 def write(path, cols):
@@ -64,8 +61,21 @@ def test_garbled_pair_list_fails(tmp_path):
         benches.stress(tmp_path)
 
 
-def test_no_runs_fails_in_post(tmp_path):
+def test_no_runs_fails(tmp_path):
     (tmp_path / "stress_pairs.txt").write_text("a b\n")
-    r = subprocess.run([sys.executable, str(POST), "stress", str(tmp_path)],
-                       capture_output=True, text=True)
-    assert r.returncode == 2 and "vox_max_v" not in r.stdout
+    with pytest.raises(MeasureError):
+        benches.stress(tmp_path)
+
+
+def test_pair_list_comments_and_explicit_files(tmp_path):
+    two_runs(tmp_path, 0.2, 0.4)
+    lst = tmp_path / "list.txt"
+    lst.write_text("# a comment\na b  # trailing comment\n")
+    figs, where = benches.stress(tmp_path, lst, [tmp_path / "stress_one.txt"])
+    # only run "one" is read: |a - b| peaks at 0.9 + 0.2
+    assert figs[0][1] == pytest.approx(1.1, abs=2e-3) and where[0] == "stress_one"
+
+
+def test_project_pair_list_parses():
+    pairs = benches.stress_pairs(Path(__file__).resolve().parents[1] / "benches" / "stress_pairs.txt")
+    assert len(pairs) >= 40 and ("xdut.t1p", "xdut.t1n") in pairs

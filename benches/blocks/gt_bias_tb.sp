@@ -1,4 +1,4 @@
-* gt_bias_tb -- start-up, static values and power-down of gt_bias
+* gt_bias_tb -- start-up, static values, power-down and device voltages of gt_bias
 * corner: edit the .lib section, vdd and temp (tt 1.8 27 / ss 1.62 -20 / ff 1.98 85)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -8,17 +8,19 @@
 Vdd  vdd  0 {vdd}
 Vref vref 0 {vdd}
 
-* chip reference: ideal 20 uA into a pfet diode on vref, pfet mirror output into ibias
-Iref pr 0 20u
-XPR0 pr pr   vref vref sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XPR1 ib0 pr  vref vref sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* chip reference (as in benches/pair_tb.inc): ideal 20 uA into the system's pfet mirror
+Iref xrd 0 20u
+XPRD xrd xrd vref vref sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRM ib0 xrd vref vref sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vib ib0 ibias 0
 
 * enable: 100 ps edges through 1 kohm; on at 20 ns, off at 420 ns
 Ven enx 0 PULSE(0 {vdd} 20n 100p 100p 400n 2u)
 Ren enx en 1k
 
-XDUT ibias en vbn vbb vbv vbs vdd 0 gt_bias
+* vss through a 0 V source, so that the device list below can name it
+Vss vss 0 0
+XDUT ibias en vbn vbb vbv vbs vdd vss gt_bias
 
 * oscillator tails (real devices), drains held at 1.0 V by measuring sources
 Vt1 dt1 0 1.0
@@ -35,40 +37,52 @@ XS2 ds2 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=10
 XS3 ds3 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 XS4 ds4 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
-* varactor bias branches: 2 kohm + 9 pF MIM each
+* vbv: four varactor gate nodes, 2 kohm res_high_po + 5 pF (MIM in series with the varactor),
+* and 50 fF of wire
 XRV1 vbv gv1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV2 vbv gv2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV3 vbv gv3 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV4 vbv gv4 0 sky130_fd_pr__res_high_po w=1 l=5
-XCV1 gv1 0 sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-XCV2 gv2 0 sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-XCV3 gv3 0 sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-XCV4 gv4 0 sky130_fd_pr__cap_mim_m3_1 w=67.08 l=67.08
-* transmission-gate channel bias branches: 20 kohm + 2 pF each
+CV1 gv1 0 5p
+CV2 gv2 0 5p
+CV3 gv3 0 5p
+CV4 gv4 0 5p
+CVW vbv 0 50f
+* vbs: four varactor segment-B branches, 2 kohm + 6 pF; four switch channels, 20 kohm + 2 pF;
+* 50 fF of wire
+XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB4 vbs gb4 0 sky130_fd_pr__res_high_po w=1 l=5
+CB1 gb1 0 6p
+CB2 gb2 0 6p
+CB3 gb3 0 6p
+CB4 gb4 0 6p
 XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=1 l=60.4
 XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=1 l=60.4
 XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=1 l=60.4
 XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XCS1 gs1 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCS2 gs2 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCS3 gs3 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCS4 gs4 0 sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+CS1 gs1 0 2p
+CS2 gs2 0 2p
+CS3 gs3 0 2p
+CS4 gs4 0 2p
+CSW vbs 0 50f
 
 .control
 set num_threads=1
-tran 50p 800n 0 0.2n
+tran 25p 800n 0 50p
 let idd = -i(vdd)
 let iib = i(vib)
 let itot = idd + iib
+* A failed meas keeps the value its vector had: each figure starts at a sentinel and is
+* printed only if its measure succeeded.
 * power-down, before the enable edge and after the falling edge
 meas tran ipd_pre  avg itot from=5n to=18n
 meas tran ipd_post avg itot from=700n to=800n
 meas tran iib_post avg iib from=700n to=800n
 * static on values (averaged just before the falling edge)
 meas tran it1 avg i(vt1) from=380n to=400n
-meas tran it2 avg i(vt2) from=380n to=400n
 meas tran is1 avg i(vs1) from=380n to=400n
-meas tran is4 avg i(vs4) from=380n to=400n
 meas tran vbn_f avg v(vbn) from=380n to=400n
 meas tran vbb_f avg v(vbb) from=380n to=400n
 meas tran vbv_f avg v(vbv) from=380n to=400n
@@ -76,28 +90,142 @@ meas tran vbs_f avg v(vbs) from=380n to=400n
 meas tran idd_on avg idd from=380n to=400n
 meas tran iib_on avg iib from=380n to=400n
 meas tran vbv_max max v(vbv) from=20n to=400n
+meas tran vbs_max max v(vbs) from=20n to=400n
 meas tran vbn_max max v(vbn) from=20n to=400n
+echo
+echo "=== gt_bias results ==="
+let itail_ma = -it1*1e3
+let isink_ma = -is1*1e3
+let idd_on_ua = idd_on*1e6
+let iib_on_ua = iib_on*1e6
+let ipd_pre_ua = ipd_pre*1e6
+let ipd_post_ua = ipd_post*1e6
+let iib_post_ua = iib_post*1e6
+print itail_ma isink_ma
+print vbn_f vbb_f vbv_f vbs_f vbv_max vbs_max vbn_max
+print idd_on_ua iib_on_ua
+print ipd_pre_ua ipd_post_ua iib_post_ua
+* start-up: 90 % of vbn and vbb; settling: the last time the error leaves the +-2 % band
+let ten = -1
+let tn90 = -1
+let tb90 = -1
+let tv2 = -1
+let ts2 = -1
 meas tran ten when v(en)={vdd/2} rise=1
 let vn90 = 0.9*vbn_f
 let vb90 = 0.9*vbb_f
 meas tran tn90 when v(vbn)=vn90 rise=1
 meas tran tb90 when v(vbb)=vb90 rise=1
-* settling: last time the error leaves the +-2 % band
 let evbv = abs(v(vbv)-vbv_f) - 0.02*vbv_f
 let evbs = abs(v(vbs)-vbs_f) - 0.02*vbs_f
 meas tran tv2 when evbv=0 cross=last from=20n to=400n
 meas tran ts2 when evbs=0 cross=last from=20n to=400n
-echo
-echo "=== gt_bias results ==="
-let itail1_mA = -it1*1e3
-let itail2_mA = -it2*1e3
-let isink1_mA = -is1*1e3
-let isink4_mA = -is4*1e3
-print itail1_mA itail2_mA isink1_mA isink4_mA
-print vbn_f vbb_f vbv_f vbs_f vbv_max vbn_max
-print (tn90-ten)*1e9 (tb90-ten)*1e9
-print (tv2-ten)*1e9 (ts2-ten)*1e9
-print idd_on*1e6 iib_on*1e6
-print ipd_pre*1e6 ipd_post*1e6 iib_post*1e6
+if ten > 0
+  if tn90 > ten
+    let tvbn90_ns = (tn90-ten)*1e9
+    print tvbn90_ns
+  end
+  if tb90 > ten
+    let tvbb90_ns = (tb90-ten)*1e9
+    print tvbb90_ns
+  end
+  if tv2 > ten
+    let tvbv2pct_ns = (tv2-ten)*1e9
+    print tvbv2pct_ns
+  else
+    echo "vbv: settling not found"
+  end
+  if ts2 > ten
+    let tvbs2pct_ns = (ts2-ten)*1e9
+    print tvbs2pct_ns
+  else
+    echo "vbs: settling not found"
+  end
+end
+
+* Device voltages: the largest |Vgs|, |Vgd| and |Vds| of every gt_bias MOSFET over the whole
+* run (power-down, the enable edge at 20 ns, on, the disable edge at 420 ns, power-down); the
+* thin-oxide limit is 1.98 V. The list holds name, drain, gate, source of each device in
+* design/gt_bias.spice: keep it in step with the cell.
+set dv = ( )
+set dv = ( $dv xin1p  xdut.enb   xdut.eni   vdd )
+set dv = ( $dv xin1n  xdut.enb   xdut.eni   vss )
+set dv = ( $dv xin2p  xdut.ena   xdut.enb   vdd )
+set dv = ( $dv xin2n  xdut.ena   xdut.enb   vss )
+set dv = ( $dv xswi   ibias      xdut.ena   xdut.n1 )
+set dv = ( $dv xmn1   xdut.n1    xdut.n1    vss )
+set dv = ( $dv xpdn1  xdut.n1    xdut.enb   vss )
+set dv = ( $dv xmn2   xdut.p1    xdut.n1    vss )
+set dv = ( $dv xmp1   xdut.p1    xdut.p1    vdd )
+set dv = ( $dv xpup1  xdut.p1    xdut.ena   vdd )
+set dv = ( $dv xmp2   vbn        xdut.p1    vdd )
+set dv = ( $dv xmp3   vbb        xdut.p1    vdd )
+set dv = ( $dv xdn    vbn        vbn        vss )
+set dv = ( $dv xdb    vbb        vbb        vss )
+set dv = ( $dv xpdbn  vbn        xdut.enb   vss )
+set dv = ( $dv xpdbb  vbb        xdut.enb   vss )
+set dv = ( $dv xswv   xdut.tv    xdut.enb   vdd )
+set dv = ( $dv xmv    xdut.ndv   xdut.ndv   vss )
+set dv = ( $dv xvt    xdut.tvs   xdut.n1    vss )
+set dv = ( $dv xva1   xdut.dva   xdut.fbv   xdut.tvs )
+set dv = ( $dv xva2   xdut.dvo   xdut.refv  xdut.tvs )
+set dv = ( $dv xvm1   xdut.dva   xdut.dva   vdd )
+set dv = ( $dv xvm2   xdut.dvo   xdut.dva   vdd )
+set dv = ( $dv xvo    vbv        xdut.dvo   vdd )
+set dv = ( $dv xvs    vbv        xdut.n1    vss )
+set dv = ( $dv xvpu   xdut.dvo   xdut.ena   vdd )
+set dv = ( $dv xvpd   vbv        xdut.enb   vss )
+set dv = ( $dv xsws   xdut.ts    xdut.enb   vdd )
+set dv = ( $dv xst    xdut.tss   xdut.n1    vss )
+set dv = ( $dv xsa1   xdut.dsa   xdut.fbs   xdut.tss )
+set dv = ( $dv xsa2   xdut.dso   xdut.refs  xdut.tss )
+set dv = ( $dv xsm1   xdut.dsa   xdut.dsa   vdd )
+set dv = ( $dv xsm2   xdut.dso   xdut.dsa   vdd )
+set dv = ( $dv xso    vbs        xdut.dso   vdd )
+set dv = ( $dv xss    vbs        xdut.n1    vss )
+set dv = ( $dv xspu   xdut.dso   xdut.ena   vdd )
+set dv = ( $dv xspd   vbs        xdut.enb   vss )
+let vgs_max = 0
+let vgd_max = 0
+let vds_max = 0
+let k = 1
+while k <= $#dv
+  set nm = $dv[$&k]
+  let k = k + 1
+  set nd = $dv[$&k]
+  let k = k + 1
+  set ng = $dv[$&k]
+  let k = k + 1
+  set ns = $dv[$&k]
+  let k = k + 1
+  * 1 kV stands for an expression that could not be evaluated: the check then fails
+  let x = 1e3
+  let x = vecmax(abs(v($ng) - v($ns)))
+  if x > vgs_max
+    let vgs_max = x
+    set wgs = $nm
+  end
+  let x = 1e3
+  let x = vecmax(abs(v($ng) - v($nd)))
+  if x > vgd_max
+    let vgd_max = x
+    set wgd = $nm
+  end
+  let x = 1e3
+  let x = vecmax(abs(v($nd) - v($ns)))
+  if x > vds_max
+    let vds_max = x
+    set wds = $nm
+  end
+end
+let vox_max_v = vgs_max
+if vgd_max > vox_max_v
+  let vox_max_v = vgd_max
+end
+if vds_max > vox_max_v
+  let vox_max_v = vds_max
+end
+echo "largest |Vgs| $&vgs_max V ($wgs), |Vgd| $&vgd_max V ($wgd), |Vds| $&vds_max V ($wds)"
+print vox_max_v
 .endc
 .end

@@ -90,10 +90,12 @@ def offset(d):
     return [("phase_deg", locked_lock(Path(d) / "offset.txt").phase_deg)]
 
 
-def settle(files, t_enable):
+def settle(files, t_enable, refs=None):
     """Worst start-up settling time (ns) over `files`, and {file: ns}.
-    Each run must end locked."""
+    Each run must end locked. refs: {file: (amp1, amp2, phase_deg)} steady-state values from
+    separate runs (see osc.settle), for the files that have them."""
     files = list(files)
+    refs = refs or {}
     if not files:
         raise MeasureError("no start-up waveform files")
     per = {}
@@ -102,13 +104,13 @@ def settle(files, t_enable):
         lk = osc.lock(t, v1, v2)
         if not lk.locked:
             raise MeasureError(f"{Path(f).name}: run does not end locked")
-        per[str(f)] = osc.settle(t, v1, v2, t_enable).settle_s * 1e9
+        per[str(f)] = osc.settle(t, v1, v2, t_enable, ref=refs.get(str(f))).settle_s * 1e9
     return max(per.values()), per
 
 
 def stress_pairs(path):
-    """Terminal pairs (a, b) from stress_pairs.txt: one pair of node names a line, blank lines
-    skipped; node 0 is ground."""
+    """Terminal pairs (a, b) from a pair list: one pair of node names a line, blank lines and
+    '#' comments skipped; node 0 is ground."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -116,7 +118,7 @@ def stress_pairs(path):
         raise MeasureError(f"{path}: cannot read ({exc.strerror or exc})") from None
     pairs = []
     for n, line in enumerate(text.splitlines(), 1):
-        toks = line.split()
+        toks = line.split("#", 1)[0].split()
         if not toks:
             continue
         if len(toks) != 2:
@@ -127,11 +129,14 @@ def stress_pairs(path):
     return pairs
 
 
-def stress(d):
-    """Largest |v(a) - v(b)| over every listed terminal pair and every stress_*.txt run (V)."""
+def stress(d, pairs_file=None, files=None):
+    """Largest |v(a) - v(b)| over every listed terminal pair and every run (V); the runs are
+    `files` or every stress_*.txt in d, the pairs from `pairs_file` or d/stress_pairs.txt.
+    Returns ([("vox_max_v", V)], (run, a, b)) with the run and pair where it occurs."""
     d = Path(d)
-    pairs = stress_pairs(d / "stress_pairs.txt")
-    files = sorted(f for f in d.glob("stress_*.txt") if f.name != "stress_pairs.txt")
+    pairs = stress_pairs(pairs_file or d / "stress_pairs.txt")
+    if files is None:
+        files = sorted(f for f in d.glob("stress_*.txt") if f.name != "stress_pairs.txt")
     if not files:
         raise MeasureError("no stress waveform files")
     names = sorted({f"v({n})" for p in pairs for n in p if n != "0"})

@@ -93,3 +93,98 @@ def run_many(jobs, parallel=2):
     raises."""
     with ThreadPoolExecutor(max_workers=parallel) as ex:
         return list(ex.map(lambda j: run_one(*j), jobs))
+
+
+FREQ_BODY = """ven en_src 0 {vdd}
+.ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
+.control
+save out1p out1n out2p out2n
+tran 5p 150n 80n 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata freq.txt v(out1p) v(out1n) v(out2p) v(out2n)
+.endc"""
+
+
+def band_cms(out):
+    """The common modes that put the locked pair (Vd = 0, wide range) at the band's edges, found
+    with 150-ns runs in out/cm_NN (gt_meas.bandcm). Returns ({target_mhz: (vcm, f_mhz)}, runs)."""
+    from . import benches
+    from .bandcm import find_band_cms
+    vdd = float(env("SIGNOFF_VDD"))
+    count = [0]
+
+    def run_f(vcms):
+        jobs = []
+        for v in vcms:
+            count[0] += 1
+            p = {"vt1": f"{v:.6g}", "vt2": f"{v:.6g}", "rng": 0}
+            jobs.append((Path(out) / f"cm_{count[0]:02d}",
+                         pair_deck(f"common mode {v:.4f} V", p, FREQ_BODY), ["freq.txt"]))
+        fs = [benches.locked_lock(f / "freq.txt").freq1_hz * 1e-6 for f in run_many(jobs)]
+        for v, fm in zip(vcms, fs):
+            print(f"# common mode {v:.4f} V: {fm:.1f} MHz", flush=True)
+        return fs
+
+    return find_band_cms(run_f, vdd)
+
+
+def plain_setup(out, temp=27, vdd=1.8):
+    """Outside signoff (make demo, make plots): a typical-corner header with the kit's combined
+    models, the cells' schematics and a .spiceinit in `out`, exported as signoff would."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "header.spice").write_text(f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt\n"
+                                      f".temp {temp}\n.param vdd={vdd}\n")
+    (out / "cells.spice").write_text("".join(
+        f".include {ROOT}/design/{c}.spice\n" for c in LISTED))
+    (out / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.environ.update(SIGNOFF_HEADER=str(out / "header.spice"), SIGNOFF_VDD=str(vdd),
+                      SIGNOFF_NETLIST=str(out / "cells.spice"), SPICE_USERINIT_DIR=str(out),
+                      SIGNOFF_DIR=str(out))
+    return out
+
+
+STEER_BODY = FREQ_BODY.replace("tran 5p 150n 80n 5p", "tran 5p 200n 130n 5p")
+STEER_VD0 = {0: 0.06, 1: 0.15}    # first run of a search, per range (about 25 deg at tt)
+
+
+def steer(out, specs, parallel=2):
+    """For each (tag, vcm, rng, target_deg): the Vd that steers the pair, enabled from the start,
+    to target_deg within 1 deg (gt_meas.search.vd_for_phase), with 200-ns runs in
+    out/TAG_NN; the searches run `parallel` at a time. Returns {tag: (vd, phase_deg, runs,
+    folder of the last run)}."""
+    from . import benches
+    from .search import vd_for_phase
+
+    def one(spec):
+        tag, vcm, rng, target = spec
+        n = [0]
+        last = [None]
+
+        def run(vd):
+            n[0] += 1
+            p = {"vd": f"{vd:.6g}", "vt1": f"{{{vcm:.6g}-vd/2}}", "vt2": f"{{{vcm:.6g}+vd/2}}",
+                 "rng": rng}
+            (f,) = run_many([(Path(out) / f"{tag}_{n[0]:02d}",
+                              pair_deck(f"steer {tag}: Vd = {vd:+.6g} V", p, STEER_BODY),
+                              ["freq.txt"])], parallel=1)
+            last[0] = f
+            return benches.lock_of(f / "freq.txt")
+
+        return tag, (*vd_for_phase(run, STEER_VD0[rng], target), last[0])
+
+    with ThreadPoolExecutor(max_workers=parallel) as ex:
+        return dict(ex.map(one, specs))
+
+
+def run_cli(main, name):
+    """Entry point of a command bench or script: exit 2 with the reason on any MeasureError."""
+    import sys
+    try:
+        sys.exit(main())
+    except MeasureError as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(2)

@@ -182,19 +182,24 @@ def _settled_after(ts, te, ok):
 
 
 def settle(t, v1, v2, t_enable, final=SETTLE_FINAL_S, amp_db=SETTLE_AMP_DB,
-           phase_tol=SETTLE_PHASE_DEG, hyst=HYST_V):
+           phase_tol=SETTLE_PHASE_DEG, hyst=HYST_V, ref=None):
     """Start-up settling time per the specification, from cycle-by-cycle
-    envelopes of both tanks and the per-cycle phase."""
+    envelopes of both tanks and the per-cycle phase.
+
+    The final values are the means over the last `final` seconds of the run, or, where `ref`
+    gives them as (amp1, amp2, phase_deg) (any may be None), those: the steady state of a
+    separate run, so that a drift slower than the run cannot pass for settled."""
+    ref = (None, None, None) if ref is None else tuple(ref)
     t = np.asarray(t, dtype=float)
     t_end = t[-1]
     t_fin = t_end - final
     times = []
-    for v, what in ((v1, "core 1"), (v2, "core 2")):
+    for v, what, a_ref in ((v1, "core 1", ref[0]), (v2, "core 2", ref[1])):
         ts, te, a = cycle_amplitude(t, v, hyst)
         fin = (ts >= t_fin) & (te <= t_end)
         if fin.sum() < MIN_CYCLES:
             raise MeasureError(f"{what}: too few cycles in the final {final * 1e9:.0f} ns")
-        a_fin = a[fin].mean()
+        a_fin = a[fin].mean() if a_ref is None else float(a_ref)
         ok = np.abs(20.0 * np.log10(a / a_fin)) <= amp_db
         times.append(_settled_after(ts, te, ok))
     tc1 = rising_crossings(t, v1, hyst)
@@ -203,7 +208,7 @@ def settle(t, v1, v2, t_enable, final=SETTLE_FINAL_S, amp_db=SETTLE_AMP_DB,
     fin = (ts >= t_fin) & ~np.isnan(ph)
     if fin.sum() < MIN_CYCLES:
         raise MeasureError("too few phase cycles in the final window")
-    p_fin = phase(t, v1, v2, t_fin, t_end, hyst)[0]
+    p_fin = phase(t, v1, v2, t_fin, t_end, hyst)[0] if ref[2] is None else float(ref[2])
     with np.errstate(invalid="ignore"):
         ok = np.abs(wrap_deg(ph - p_fin)) <= phase_tol   # NaN counts as outside
     times.append(_settled_after(ts, te, ok))

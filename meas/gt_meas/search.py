@@ -118,3 +118,55 @@ def find_edges_both(run_pair, vd0):
                 done[s] = stop.value
                 del pending[s]
     return done[+1], done[-1]
+
+
+PHASE_TOL_DEG = 1.0
+PHASE_MAX_RUNS = 6
+
+
+def vd_for_phase(run, vd0, target_deg=60.0, tol_deg=PHASE_TOL_DEG, max_runs=PHASE_MAX_RUNS):
+    """The Vd (sign of target_deg) at which the locked phase is target_deg within tol_deg.
+
+    run(vd) -> result with .locked and .phase_deg (a failed simulation raises). The first run
+    is at vd0 (same sign as the target); the next from the sine law, Vd = vd0 sin(target) /
+    sin(phase); later ones from the secant, in sin(phase), through the two runs nearest the target. An unlocked
+    run (past the lock edge) sends the next run halfway back to the largest locked |Vd|.
+    Returns (vd, phase_deg, [(vd, locked, phase_deg), ...]); raises MeasureError when no run
+    lands within tol_deg in max_runs runs.
+    """
+    sign = 1.0 if target_deg > 0 else -1.0
+    tgt = abs(target_deg)
+    vd = sign * abs(vd0)
+    runs = []
+    for _ in range(max_runs):
+        r = run(vd)
+        ph = float(r.phase_deg) if r.locked else float("nan")
+        if r.locked and not math.isfinite(ph):
+            raise MeasureError(f"Vd = {vd:+.6g} V: locked run without a phase")
+        runs.append((vd, bool(r.locked), ph))
+        if r.locked and abs(sign * ph - tgt) <= tol_deg:
+            return vd, ph, runs
+        good = [(abs(v), sign * p) for v, lk, p in runs if lk]
+        if not r.locked:
+            lo = max((v for v, _p in good), default=0.0)
+            vd = sign * 0.5 * (lo + abs(vd))
+            continue
+        if len(good) == 1:
+            (v1, p1), = good
+            if p1 <= 0.0:
+                raise MeasureError(f"Vd = {vd:+.6g} V gives {sign * p1:+.2f} deg: wrong sign "
+                                   f"or no slope")
+            nxt = v1 * math.sin(math.radians(tgt)) / math.sin(math.radians(min(p1, 89.0)))
+        else:
+            # secant in sin(phase), which the locked-state equation makes linear in Vd
+            (v1, p1), (v2, p2) = sorted(good, key=lambda g: abs(g[1] - tgt))[:2]
+            s1, s2, st = (math.sin(math.radians(x)) for x in (p1, p2, tgt))
+            if s1 == s2:
+                raise MeasureError("phase flat between two runs: no slope for the secant")
+            nxt = v1 + (st - s1) * (v2 - v1) / (s2 - s1)
+        bad = [abs(v) for v, lk, _p in runs if not lk]
+        if bad and nxt >= min(bad):          # stay inside the lock range seen so far
+            nxt = 0.5 * (max(v for v, _p in good) + min(bad))
+        vd = sign * max(nxt, 1e-4)
+    raise MeasureError(f"no run within {tol_deg} deg of {target_deg} deg in {max_runs} runs: "
+                       f"{runs}")

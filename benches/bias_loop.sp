@@ -1,0 +1,156 @@
+* bias_loop: loop gain of gt_bias's two regulators (vbv, vbs), Middlebrook's double injection
+*
+* Each loop is cut where its feedback resistor meets the feedback input: XRF1 (vbv -> fbv, the
+* gate of XVA1) and XRS12 (vbs -> fbs, the gate of XSA1). The cell is the tool's, so the cut is
+* made without editing it: a voltage v_z in series with a resistor R equals R plus a current v_z/R
+* drawn from its far end and pushed into its near end. That current is copied (F source) from a
+* replica res_high_po of the same size (same corner, temperature; the kit's model has no voltage
+* coefficient), so the injection tracks R. Four copies of the bench, one per loop and injection:
+*   voltage run:  Tv = -v_x/v_y, v_y = v(fb), v_x = v(fb) - v_z (v_z = 1)
+*   current run:  Ti = i_x/i_y,  i_x = (v(fb) - v(out))/R into the resistor, i_y = 1 - i_x
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)   (closed loop = 1/(1 + T); T > 0 at low frequency)
+* Loads as in the pair: vbv four 2 kOhm res_high_po + 5 pF (MIM in series with a varactor) and
+* 50 fF of wire; vbs four 2 kOhm + 6 pF (segment B), four 20 kOhm + 2 pF (switch channels), 50 fF.
+* The sizes of the two replicas follow XRF1 and XRS12 in design/gt_bias.spice: keep them equal.
+* Prints pm_*_deg, ugf_*_mhz, gm_*_db; a figure whose crossover is not found is not printed.
+.include ../design/gt_bias.spice
+
+.subckt loopenv vdd vref vbv vbs
+* chip reference: ideal 20 uA into the system's pfet mirror, output into ibias
+iref xrd 0 20u
+XPRD xrd xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRM ibias xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ren vdd en 1k
+xdut ibias en vbn vbb vbv vbs vdd 0 gt_bias
+* vbn, vbb are DC here: their loads (tail and sink gates) do not touch the two loops
+cbn vbn 0 2.7p
+cbb vbb 0 2p
+* vbv: four varactor-gate branches, 2 kOhm + 5 pF, and the wire
+XRV1 vbv gv1 0 sky130_fd_pr__res_high_po w=1 l=5
+XRV2 vbv gv2 0 sky130_fd_pr__res_high_po w=1 l=5
+XRV3 vbv gv3 0 sky130_fd_pr__res_high_po w=1 l=5
+XRV4 vbv gv4 0 sky130_fd_pr__res_high_po w=1 l=5
+cv1 gv1 0 5p
+cv2 gv2 0 5p
+cv3 gv3 0 5p
+cv4 gv4 0 5p
+cvw vbv 0 50f
+* vbs: four segment-B branches, 2 kOhm + 6 pF; four switch channels, 20 kOhm + 2 pF; the wire
+XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
+XRB4 vbs gb4 0 sky130_fd_pr__res_high_po w=1 l=5
+cb1 gb1 0 6p
+cb2 gb2 0 6p
+cb3 gb3 0 6p
+cb4 gb4 0 6p
+XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=1 l=60.4
+XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=1 l=60.4
+XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=1 l=60.4
+XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=1 l=60.4
+cs1 gs1 0 2p
+cs2 gs2 0 2p
+cs3 gs3 0 2p
+cs4 gs4 0 2p
+csw vbs 0 50f
+.ends loopenv
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+
+* replicas of XRF1 (20 kOhm) and XRS12 (25 kOhm): i(vmv) = v_z/R, i(vms) = v_z/R
+vzv rzv 0 dc 0 ac 1
+XRRV rzv rzv1 0 sky130_fd_pr__res_high_po w=1 l=60.4
+vmv rzv1 0 0
+vzs rzs 0 dc 0 ac 1
+XRRS rzs rzs1 0 sky130_fd_pr__res_high_po w=1 l=75.76
+vms rzs1 0 0
+
+* vbv loop, voltage injection: v_z/R out of vbv, into fbv
+x1 vdd vref v1bv v1bs loopenv
+fv1 v1bv x1.xdut.fbv vmv 1
+* vbv loop, current injection: 1 A (AC) into fbv
+x2 vdd vref v2bv v2bs loopenv
+iv2 0 x2.xdut.fbv dc 0 ac 1
+* vbs loop, voltage injection: v_z/R out of vbs, into fbs
+x3 vdd vref v3bv v3bs loopenv
+fs3 v3bs x3.xdut.fbs vms 1
+* vbs loop, current injection into fbs
+x4 vdd vref v4bv v4bs loopenv
+is4 0 x4.xdut.fbs dc 0 ac 1
+
+.control
+set num_threads=1
+save v1bv v2bv v3bs v4bs x1.xdut.fbv x2.xdut.fbv x3.xdut.fbs x4.xdut.fbs vmv#branch vms#branch
+ac dec 40 10 20g
+* vbv loop
+let tvv = -(v(x1.xdut.fbv) - 1)/v(x1.xdut.fbv)
+let ixv = (v(x2.xdut.fbv) - v(v2bv))*i(vmv)
+let tiv = ixv/(1 - ixv)
+let tv = (tvv*tiv - 1)/(tvv + tiv + 2)
+* vbs loop
+let tvs = -(v(x3.xdut.fbs) - 1)/v(x3.xdut.fbs)
+let ixs = (v(x4.xdut.fbs) - v(v4bs))*i(vms)
+let tis = ixs/(1 - ixs)
+let ts = (tvs*tis - 1)/(tvs + tis + 2)
+let magv = db(tv)
+let phv = 180/pi*cph(tv)
+let mags = db(ts)
+let phs = 180/pi*cph(ts)
+let dcv_db = magv[0]
+let dcs_db = mags[0]
+echo "loop gain at 10 Hz: vbv $&dcv_db dB, vbs $&dcs_db dB"
+* A failed meas keeps the value the vector had, so each starts at -1 and only a found
+* crossover (and a loop that starts above 0 dB with its phase near 0) is printed.
+let fu = -1
+let fp = -1
+if magv[0] > 0 & abs(phv[0]) < 30
+  meas ac fu when magv=0 fall=1
+  meas ac fp when phv=-180 fall=1
+end
+if fu > 0
+  let phu = -1000
+  meas ac phu find phv at=fu
+  let pm_vbv_deg = 180 + phu
+  let ugf_vbv_mhz = fu/1e6
+  print pm_vbv_deg ugf_vbv_mhz
+else
+  echo "vbv loop: no gain crossover found"
+end
+if fp > 0
+  let magp = 1000
+  meas ac magp find magv at=fp
+  let gm_vbv_db = -magp
+  let f180_vbv_mhz = fp/1e6
+  print gm_vbv_db
+  echo "vbv loop: phase crossover at $&f180_vbv_mhz MHz"
+else
+  echo "vbv loop: no phase crossover found below 20 GHz"
+end
+let fu = -1
+let fp = -1
+if mags[0] > 0 & abs(phs[0]) < 30
+  meas ac fu when mags=0 fall=1
+  meas ac fp when phs=-180 fall=1
+end
+if fu > 0
+  let phu = -1000
+  meas ac phu find phs at=fu
+  let pm_vbs_deg = 180 + phu
+  let ugf_vbs_mhz = fu/1e6
+  print pm_vbs_deg ugf_vbs_mhz
+else
+  echo "vbs loop: no gain crossover found"
+end
+if fp > 0
+  let magp = 1000
+  meas ac magp find mags at=fp
+  let gm_vbs_db = -magp
+  let f180_vbs_mhz = fp/1e6
+  print gm_vbs_db
+  echo "vbs loop: phase crossover at $&f180_vbs_mhz MHz"
+else
+  echo "vbs loop: no phase crossover found below 20 GHz"
+end
+.endc
+.end
