@@ -2,13 +2,13 @@
 *
 * ibias : 20 uA reference current sunk from an external pfet mirror
 * en    : 1 = on; in power-down the reference path is opened and all outputs sit at vss
-* vbn   : gate bias of the two oscillator tails (nfet L=0.5 at 10 uA/um -> 3.0 mA each)
-* vbb   : gate bias of the four buffer sinks  (nfet L=0.5 at 10 uA/um -> 1.0 mA each)
+* vbn   : gate bias of the two oscillator tails (nfet L=0.5 at 10 uA/um -> 5.4 mA each)
+* vbb   : gate bias of the four buffer sinks  (nfet L=0.5 at 10 uA/um -> 1.5 mA each)
 * vbv   : varactor gate bias = vdd/2 + VGS(nfet L=0.5 diode at ~0.2 uA/um)
 * vbs   : transmission-gate channel bias = vdd/2
 *
 * Current chain: ibias (20 uA) -> MN1 diode -> MN2 (x5, 100 uA) -> MP1 pfet diode
-*   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/15 of a tail, 1/5 of a sink).
+*   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/27 of a tail, 2/15 of a sink).
 * vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink), so the
 *   outputs can source mA into their RC loads at start-up yet draw only ~0.2 mA static.
 * Rule kept: no pfet at L=0.15 (it leaks ~50 nA/um at ff, 85 C; L=0.25 leaks < 1 pA/um).
@@ -55,9 +55,9 @@ XPUP1 p1 ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=
 * x2 of MP1: 200 uA each, slews ~2.7 pF on vbn to 0.8 V in ~11 ns
 XMP2 vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMP3 vbb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* vbn diode: same L and 5 um fingers as a tail, 1/15 of it (W=20 vs 300) -> 3.0 mA per tail
+* vbn diode: same L and 5 um fingers as a tail, 1/27 of it (W=20 vs 540) -> 5.4 mA per tail
 XDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* vbb diode: 1/5 of a buffer sink (W=20 vs 100) -> 1.0 mA per sink
+* vbb diode: 2/15 of a buffer sink (W=20 vs 150) -> 1.5 mA per sink
 XDB vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * power-down pull-downs (tails and sinks off)
 XPDBN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,11 +33,13 @@
 
 .subckt gt_buf inp inn outp outn vbb vdd vss
 
-* Followers: W=30 L=0.15 nf=6 (5 um fingers). Minimum L for gm and fT; 30 um at
-* 1 mA (33 uA/um) gives gm ~ 9 mS against ~1.6 mS of load susceptance at
-* 2.44 GHz, Vgs ~ 0.95 V with body effect (output DC ~ vdd - 0.95 V) and 17 fF
-* on each tank node; 20 um saves 5 fF but drops ss_cold gain to 0.81, 40 um adds
-* 5 fF for +0.008 of gain. Body = vss.
+* Followers: W=30 L=0.15 nf=6 (5 um fingers). Minimum L for gm and fT. Sized on
+* the buffer design bench at 1 mA (33 uA/um): gm ~ 9 mS against ~1.6 mS of load
+* susceptance at 2.44 GHz, Vgs ~ 0.95 V with body effect and 17 fF on each tank
+* node; 20 um saves 5 fF but dropped ss_cold gain to 0.81, 40 um added 5 fF for
+* +0.008 of gain. At the 1.5 mA now used (design bench, tt): gain 0.833 small-
+* signal and 0.816 at 0.6 V peak, the follower never below 164 uA, 17.3 fF on
+* each tank node, outputs at 0.80 V DC. Body = vss.
 * nf=6: as = 3*5*0.29, ad = 4*5*0.29, ps = 2*3*5.29, pd = 2*4*5.29
 XMFP vdd inp outp vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6
 + ad=5.8 as=4.35 pd=42.32 ps=31.74

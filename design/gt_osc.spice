@@ -4,7 +4,7 @@
 * segments, fixed MIM capacitance and an RC filter on the tuning pin.
 * Tank: L = 2 nH differential (gt_ind), about 4.25 pF a side -> 2.44 GHz at vtune = vdd/2.
 * Ports: tp tn  tank; vtune  tuning pin (0..vdd; raising it raises f); vbn  tail gate bias;
-*        vbv  gate bias of varactor segment A (about 1.55 V); vbs  gate bias of segment B (vdd/2);
+*        vbv  gate bias of varactor segment A (1.46 V at tt); vbs  gate bias of segment B (vdd/2);
 *        vdd vss.
 * Junction areas (estimates, the same rule everywhere): 0.29 um of diffusion beside each finger,
 * shared between fingers: as = ad = 0.29*W, ps = pd = W + 0.58*nf (W total, nf fingers).
@@ -23,10 +23,11 @@ XMT cs vbn vss vss sky130_fd_pr__nfet_01v8 W=540 L=0.5 nf=108 ad=156.6 as=156.6 
 
 * --- varactors: inversion-mode nfet_01v8 (channel = source/drain tied to the filtered tuning net
 * vtf, body = substrate), gate AC-coupled to the tank. The gate-channel capacitance turns over at
-* Vg - vtune = Vth(vsb = vtune), about 0.5 + 0.33*vtune. One segment alone turns over in 0.4 V and
+* Vg - vtf = Vth(vsb = vtf), about 0.5 + 0.33*vtf. One segment alone turns over in 0.4 V and
 * gives about 3x the mean Kvco at its centre, so the varactor is split in two whose gate biases sit
-* 0.65 V apart: A (vbv = 1.55 V) turns over near vtune = 0.8 V, B (vbs = 0.9 V) near 0.35 V, and
-* the tank swing on the gates smooths both; Kvco at vdd/2 about 1.3x the mean over 0..vdd.
+* about 0.6 V apart: A (vbv = 1.46 V at tt) turns over near vtf = 0.7 V, B (vbs = 0.88 V) near
+* 0.3 V, and the tank swing on the gates smooths both: Kvco at vdd/2 is about 1.3x the mean over
+* the pins' 0..vdd (tuning plot, tt).
 * Segment A: 65 x 5 um fingers, L = 0.5, Cmax 1.37 pF a side.
 XVA1 vtf ga1 vtf vss sky130_fd_pr__nfet_01v8 W=325 L=0.5 nf=65 ad=94.25 as=94.25 pd=362.7 ps=362.7
 XVA2 vtf ga2 vtf vss sky130_fd_pr__nfet_01v8 W=325 L=0.5 nf=65 ad=94.25 as=94.25 pd=362.7 ps=362.7
@@ -61,17 +62,18 @@ XRB2 gb2 vbs vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 XCF1 tp tn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 
-* tuning divider: the varactor channels sit at vtf = 0.67 * vtune, where vtune is the pin's
-* source voltage: 15.1 k to vss below 2.4 k of res_high_po, with the pins' specified 5 kOhm
-* source on top (0.86 of the pin's own voltage; a stiffer source raises Kvco by up to 28 %).
-* It maps the segments' turnovers (0.35 V and 0.8 V of vtf) to about 0.5 V and 1.2 V of the pin,
-* so the band sits inside the pin's range at every corner (tuning above vdd/2 was 95 MHz without
-* it: see the failures note), and scales Kvco by 0.67. It draws vtune / 22.5 kOhm from the pin's
-* source (80 uA at 1.8 V), also in power-down. Its Thevenin resistance (5 kOhm with the source)
-* and the 4-7 pF on vtf (varactor channels, 2 pF of MIM) give tau = 20-35 ns, so the varactors'
-* gate current, which only flows once the pair oscillates (about 1 uA), and the charge their
-* channels take when the gate biases rise at enable, settle within the start-up time. Dividers of
-* 140 kOhm and 35 kOhm let the phase creep for 0.3-2 us after enable (failures note).
+* tuning divider: the varactor channels sit at vtf = 0.67 * vtune, where vtune is the pin's source
+* voltage: 15.1 k to vss below 2.4 k of res_high_po, with the pins' specified 5 kOhm source on top
+* (0.86 of the pin's own voltage; a stiffer source raises Kvco by up to 28 %). It maps the
+* segments' turnovers (about 0.3 V and 0.7 V of vtf) to about 0.45 V and 1.05 V of the pin, so the
+* band sits inside the pin's range at every corner (tuning above vdd/2 was 95 MHz without it: see
+* the failures note), and scales Kvco by 0.67. It draws vtune / 22.5 kOhm from the pin's source
+* (80 uA at 1.8 V), also in power-down. Its Thevenin resistance (5 kOhm with the source) and the
+* 4-7 pF on vtf (varactor channels, 2 pF of MIM) give tau = 20-35 ns, so a DC current of about
+* 1 uA into vtf that only flows once the pair oscillates (taken to be the varactors' gate current;
+* not isolated) and the charge their channels take when the gate biases rise at enable settle
+* within the start-up time. Dividers of 140 kOhm
+* and 35 kOhm let the phase creep for 0.3-2 us after enable (failures note).
 XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=9.5
 XRT2 vtf vss vss sky130_fd_pr__res_high_po w=1.41 l=64.3
 XCT vtf vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6

@@ -31,11 +31,13 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
 7. **A slow tuning node let the phase drift long after start-up** (startup bench, tt: runs that
     settled to 60 deg when enabled from the start ended at 51.6 deg 400 ns after the enable
     edge). Cause: the 140 kOhm divider with 20 pF (tau 0.6 us) on the varactor channels; once the
-    pair oscillates, the varactors' gate current (about 1 uA) moves vtf by some 30 mV, and at
+    pair oscillates, a DC current of about 1 uA into vtf (taken to be the varactors' gate
+    current; not isolated) moves it by some 30 mV, and at
     enable the channels' charge moves it too; the start-up bench, which took its final values
     from the run's own last 20 ns, could not see a drift that slow. Fixes: a 35 kOhm divider
-    (k = 0.67 with the pin's 5 kOhm source) and 2 pF, tau about 55 ns, at the cost of up to
-    51 uA from each tuning pin; and the start-up bench now takes its final values from the
+    (start-up still crept to 212 ns at tt), then a 17.5 kOhm one (k = 0.67 with the pin's
+    5 kOhm source) with 2 pF, tau 20-35 ns, at the cost of up to 80 uA from each tuning pin's
+    driver (141 ns at tt); and the start-up bench now takes its final values from the
     enabled-from-start run that found Vd(60 deg).
 
 ## gt_coupler
