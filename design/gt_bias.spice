@@ -52,7 +52,8 @@ XMN2 p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=20 ad=5.8 as=6.38 pd=45
 XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pulls the pfet mirror gate to vdd in power-down
 XPUP1 p1 ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* x2 of MP1: 200 uA each, slews ~2.7 pF on vbn to 0.8 V in ~11 ns
+* x2 of MP1: 200 uA each; sized to slew ~2.7 pF on vbn to 0.8 V in ~11 ns; the tails have since
+* grown to W = 540 um (about 4.6 pF on vbn), and the pair still settles in time (startup bench)
 XMP2 vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMP3 vbb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * vbn diode: same L and 5 um fingers as a tail, 1/27 of it (W=20 vs 540) -> 5.4 mA per tail
@@ -91,7 +92,7 @@ XVA2 dvo refv tvs vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=
 * pfet mirror load at 1 uA/um, L=0.5: low VSG keeps the pair drains up at ss/-20 C/1.62 V
 XVM1 dva dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XVM2 dvo dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* pull-up: W=100 L=0.15 sources ~1.5 mA at ss into the 4 x (2k + 9p) load at start-up
+* pull-up: W=100 L=0.25 sources ~1.5 mA at ss into the 4 x (2k + 5p) load at start-up
 XVO vbv dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * static sink 40 uA = 2x MN1: class-A bias of the pull-up (65 uA with the divider)
 XVS vbv n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -140,7 +141,8 @@ XSPD vbs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * vbs: Miller cap across the pull-up, 0.3 pF (dominant pole at dso; crossover 11-13 MHz); a larger
 *      one lowers the margin (0.45 pF: 44 deg at ff/85 C), the load's RC zeros being above it
 XCCS dso vbs sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-* vbv: Miller cap, 70 fF: 56 deg of phase margin at every corner, small enough to slew at ss.
+* vbv: Miller cap, 70 fF: 60-64 deg of phase margin over the corners (bias_loop bench), small
+*      enough to slew at ss.
 * No start-up kick on dvo: a kick cap from an inverter (tried) pulled vbv 0.11 V below vss
 * through this cap at enable and dvo 43 mV above vdd at power-down (2.09 V, 2.02 V on XVO)
 XCCV dvo vbv sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
