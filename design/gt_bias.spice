@@ -5,7 +5,7 @@
 * vbn   : gate bias of the two oscillator tails (nfet L=0.5 at 10 uA/um -> 5.4 mA each)
 * vbb   : gate bias of the four buffer sinks  (nfet L=0.5 at 10 uA/um -> 1.5 mA each)
 * vbv   : varactor gate bias = vdd/2 + VGS(nfet L=0.5 diode at ~0.2 uA/um)
-* vbs   : transmission-gate channel bias = vdd/2
+* vbs   : vdd/2: gate bias of varactor segment B and channel bias of the coupling switches
 *
 * Current chain: ibias (20 uA) -> MN1 diode -> MN2 (x5, 100 uA) -> MP1 pfet diode
 *   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/27 of a tail, 2/15 of a sink).

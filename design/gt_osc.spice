@@ -1,7 +1,7 @@
 * gt_osc: one oscillator core of grip-tandem.
 * Cross-coupled nfet_01v8 pair on a centre-tapped LC tank (the tank inductor gt_ind lies outside the
 * cell), NMOS tail mirrored from gt_bias, AC-coupled inversion-mode nfet_01v8 varactors in two
-* segments, fixed MIM capacitance and an RC filter on the tuning pin.
+* segments, fixed MIM capacitance and a resistive divider on the tuning pin.
 * Tank: L = 2 nH differential (gt_ind), about 4.25 pF a side -> 2.44 GHz at vtune = vdd/2.
 * Ports: tp tn  tank; vtune  tuning pin (0..vdd; raising it raises f); vbn  tail gate bias;
 *        vbv  gate bias of varactor segment A (1.46 V at tt); vbs  gate bias of segment B (vdd/2);
@@ -69,11 +69,11 @@ XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 * band sits inside the pin's range at every corner (tuning above vdd/2 was 95 MHz without it: see
 * the failures note), and scales Kvco by 0.67. It draws vtune / 22.5 kOhm from the pin's source
 * (80 uA at 1.8 V), also in power-down. Its Thevenin resistance (5 kOhm with the source) and the
-* 4-7 pF on vtf (varactor channels, 2 pF of MIM) give tau = 20-35 ns, so a DC current of about
-* 1 uA into vtf that only flows once the pair oscillates (taken to be the varactors' gate current;
+* 4-7 pF on vtf (varactor channels, 2 pF of MIM) give tau = 20-35 ns, so a DC current of about 1
+* uA into vtf that only flows once the pair oscillates (taken to be the varactors' gate current;
 * not isolated) and the charge their channels take when the gate biases rise at enable settle
-* within the start-up time. Dividers of 140 kOhm
-* and 35 kOhm let the phase creep for 0.3-2 us after enable (failures note).
+* within the start-up time. Dividers of 140 kOhm and 35 kOhm let the phase creep for 0.3-2 us
+* after enable (failures note).
 XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=9.5
 XRT2 vtf vss vss sky130_fd_pr__res_high_po w=1.41 l=64.3
 XCT vtf vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
