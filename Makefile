@@ -17,7 +17,7 @@ unit: $(PY)
 	$(PY) -m pytest tests -q -p no:cacheprovider; rc=$$?; \
 	  if [ $$rc -eq 5 ]; then echo "pytest ran no test"; exit 1; fi; exit $$rc
 
-signoff: $(PY)
+signoff: $(PY) layout
 	@status=0; \
 	for c in $(RUNS); do \
 	  t0=$$(date +%s); \
@@ -57,3 +57,21 @@ crossings: $(PY)
 	  echo "lock_tt is the specification's row for the typical corner alone: at other corners the pair"; \
 	  echo "at mid-scale tuning lies outside the band by design, and the band row is the one that holds."; echo; \
 	  cat build/crossings/spec/table.md; } > doc/crossings.md; cat doc/crossings.md
+
+# gt_core drawn in Magic with the kit's device generators: build/layout/gt_core.gds (no GDS is
+# committed). layout/gt_core.tcl sources one script a block (gt_osc, gt_coupler) and extracts the
+# cell; layout/merge.py merges its fingers into build/layout/gt_core.spice, the netlist simulated.
+.PHONY: layout
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gt_core.tcl \
+	  < /dev/null > magic.log 2>&1; rc=$$?; tail -n 5 magic.log; \
+	  grep -q '^gt_core: DRC 0$$' magic.log && [ -s gt_core.gds ] && [ -s gt_core.pex.spice ] && \
+	  [ $$rc -eq 0 ] || { echo "layout: Magic failed or DRC not clean (build/layout/magic.log)"; exit 1; }
+	python3 layout/merge.py build/layout/gt_core.pex.spice build/layout/gt_core.spice
+
+# The layout picture of the datasheet (doc/gt_core_layout.png), drawn by KLayout's Python.
+.PHONY: layout-plot
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/gt_core.gds doc/gt_core_layout.png

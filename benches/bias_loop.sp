@@ -10,7 +10,8 @@
 *   current run:  Ti = i_x/i_y,  i_x = (v(fb) - v(out))/R into the resistor, i_y = 1 - i_x
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)   (closed loop = 1/(1 + T); T > 0 at low frequency)
 * Loads as in the pair: vbv four 2 kOhm res_high_po + 5 pF (MIM in series with a varactor) and
-* 50 fF of wire; vbs four 2 kOhm + 6 pF (segment B), four 20 kOhm + 2 pF (switch channels), 50 fF.
+* 50 fF of wire; vbs four 2 kOhm + 6 pF (segment B), four 10 kOhm + 2 pF (switch channels), the
+* gate-drive bleeders, 50 fF.
 * The sizes of the two replicas follow XRF1 and XRS12 in design/gt_bias.spice: keep them equal.
 * Prints pm_*_deg, ugf_*_mhz, gm_*_db; a figure whose crossover is not found is not printed.
 .include ../design/gt_bias.spice
@@ -21,7 +22,7 @@ iref xrd 0 20u
 XPRD xrd xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRM ibias xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ren vdd en 1k
-xdut ibias en vbn vbb vbv vbs vdd 0 gt_bias
+xdut ibias en 0 vbn vbb vbv vbs enc rangei rangeb vdd 0 gt_bias
 * vbn, vbb are DC here: their loads (tail and sink gates) do not touch the two loops
 cbn vbn 0 2.7p
 cbb vbb 0 2p
@@ -35,7 +36,8 @@ cv2 gv2 0 5p
 cv3 gv3 0 5p
 cv4 gv4 0 5p
 cvw vbv 0 50f
-* vbs: four segment-B branches, 2 kOhm + 6 pF; four switch channels, 20 kOhm + 2 pF; the wire
+* vbs: four segment-B branches, 2 kOhm + 6 pF; four switch channels, 10 kOhm + 2 pF; the two
+* gate-drive bleeders (to rangei at vdd and rangeb at 0 in the fine range); the wire
 XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -44,14 +46,16 @@ cb1 gb1 0 6p
 cb2 gb2 0 6p
 cb3 gb3 0 6p
 cb4 gb4 0 6p
-XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=1 l=60.4
+XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=0.35 l=10
 cs1 gs1 0 2p
 cs2 gs2 0 2p
 cs3 gs3 0 2p
 cs4 gs4 0 2p
+XRL1 vbs vdd 0 sky130_fd_pr__res_high_po w=0.35 l=53
+XRL2 vbs 0 0 sky130_fd_pr__res_high_po w=0.35 l=53
 csw vbs 0 50f
 .ends loopenv
 

@@ -1,15 +1,28 @@
-* powerdown: current of grip-tandem with en = 0 (the reference still applied to ibias): the
-* average of the current into vdd plus the ibias pin over the last 50 ns of 200 ns. Taken from a
-* transient, since a failed operating point would silently become a transient one.
-.param vt1={vdd/2} vt2={vdd/2} rng=1
+* powerdown: current of grip-tandem with en = 0 (the reference still applied to ibias), both
+* tuning pins at vdd, fine range: the DC current of every pin's source (vdd, ibias, vtune1, vtune2,
+* en, range; design review R10), each averaged over the last 50 ns of 200 ns, in magnitude, summed.
+* Taken from a transient, since a failed operating point would silently become a transient one.
+.param vt1={vdd} vt2={vdd} rng=1
 .include pair_tb.inc
 ven en_src 0 0
 .control
-save vdd#branch vib#branch
+save vdd#branch vib#branch vt1s#branch vt2s#branch ven#branch vrng#branch
 tran 50p 200n 0 50p
-let itot = -vdd#branch + vib#branch
-meas tran iavg avg itot from=150n to=200n
-let idd_off_ua = iavg*1e6
-print idd_off_ua
+* current delivered by each pin's source (an ammeter, vib, for the ibias pin)
+let i_vdd = -vdd#branch
+let i_ibias = vib#branch
+let i_vt1 = -vt1s#branch
+let i_vt2 = -vt2s#branch
+let i_en = -ven#branch
+let i_rng = -vrng#branch
+meas tran a_vdd avg i_vdd from=150n to=200n
+meas tran a_ibias avg i_ibias from=150n to=200n
+meas tran a_vt1 avg i_vt1 from=150n to=200n
+meas tran a_vt2 avg i_vt2 from=150n to=200n
+meas tran a_en avg i_en from=150n to=200n
+meas tran a_rng avg i_rng from=150n to=200n
+let idd_off_ua = (abs(a_vdd) + abs(a_ibias) + abs(a_vt1) + abs(a_vt2) + abs(a_en) + abs(a_rng))*1e6
+let vtune_ua = (abs(a_vt1) + abs(a_vt2))*1e6
+print idd_off_ua vtune_ua
 .endc
 .end

@@ -11,30 +11,72 @@
 *   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/27 of a tail, 2/15 of a sink).
 * vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink), so the
 *   outputs can source mA into their RC loads at start-up yet draw only ~0.2 mA static.
+* Enable sequence (device voltage rule: nothing over vdd = 1.98 V at ff_hot, so no node may pass
+*   a rail while a terminal of the same device sits on the other one): enb falls, the divider
+*   switches and enc's pull-up turn on; enc rises while its pull-down still holds it; then pdg
+*   falls (n1, vbv, vbs released, each already fed a start-up current); enc2 releases dvo and dso
+*   once the amplifier tails pull them; enbd releases vbn and vbb about 55 ns after enable.
+*   The reference mirror (n1, p1) runs from enable; its current goes into the vbn, vbb hold-downs.
+*   A node that rests on a rail through a switching event is held by an on device carrying
+*   current (so it sits inside the rail), or sits one threshold inside it (pdg, p1, and the
+*   middle nodes under cascodes with the gate at vdd or vss: ena, si, enm, tvm, tsm).
 * Rule kept: no pfet at L=0.15 (it leaks ~50 nA/um at ff, 85 C; L=0.25 leaks < 1 pA/um).
 * Junction geometry: 0.29 um diffusion extension per finger side, internal diffusions shared
 *   (ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29, perimeters alike).
-* Resistors: res_high_po w=1 (325 ohm/sq + ~300 ohm head): l=152.7 -> 50 k, 75.76 -> 25 k, 60.4 -> 20 k.
+* Resistors: res_high_po w=1 (325 ohm/sq + ~300 ohm head): l=152.7 -> 50 k, 75.76 -> 25 k,
+*   60.4 -> 20 k, 45.2 -> 15 k; w=0.35: l=200 -> 186 k, l=600 -> 560 k.
 
-.subckt gt_bias ibias en vbn vbb vbv vbs vdd vss
+.subckt gt_bias ibias en range vbn vbb vbv vbs enc rangei rangeb vdd vss
 
 *---------------------------------------------------------------- enable
-* en is filtered first: 20 k (res_high_po) and ~55 fF, tau ~1 ns. A 100 ps edge on the pin fed
-* through XIN1's gate-drain cap pushed enb 40 mV above vdd (2.02 V on every enb-gated nfet at
-* ff/85 C/1.98 V); after the filter the edge is slower than the inverter, so enb stays on the rails
-XREN en eni vss sky130_fd_pr__res_high_po w=1 l=60.4
+* en is filtered first: 60 k (res_high_po) and ~55 fF, tau ~3 ns, so the 100 ps pin edge does
+* not reach the inverters
+XREN en eni vss sky130_fd_pr__res_high_po w=1 l=181
 XCEN eni vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* two small inverters: enb = not en, ena = en buffered; they only drive switch gates
+* enb = not en. The rising eni lifts enb ~4 mV above vdd (gate charge of XIN1P): enb drives only
+* pfet gates and nfet followers, and its pull-down is a stack under a cascode (gate at vdd), so
+* ena sits one Vth inside vdd when off and never floats (a floating middle went 90 mV below vss
+* at the disable edge)
 XIN1P enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN1N enb eni vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIN2P ena enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN2N ena enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1A enb vdd ena vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1B ena eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCEB enb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* bleeder: enb rests ~6 mV above vss when on (no current in power-down)
+XRBE vdd enb vss sky130_fd_pr__res_high_po w=0.35 l=600
+* pdg: power-down gate of the nfet pull-downs: a follower of enb, one nfet Vth inside vdd in
+* power-down (1.67 V at ff_hot), pulled to vss once enc is up. XPG2 (eni) opens the pull-down
+* at disable first: with XPG (enc) alone, pdg could not rise at ss_cold, so enc never fell
+* (52 uA left on after disable)
+XPF vdd enb pdg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPG pdg enc pgm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG2 pgm eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bleeder through a pfet diode: pdg rests ~40 mV above vss when on (RF on the pull-downs' drains),
+* and can never be pulled past vdd - |Vtp|
+XPB pbm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB2 pdg pdg pbm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enc: pull-up XIN2P (enb) over XIN2Q (gate at vss: enm rests at |Vtp|, inside enb's overshoot);
+* W=16 overpowers XIN2N, which holds enc until pdg falls
+XIN2P enm enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XCEM enm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XIN2Q enc vss enm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* dummy: its channel, formed as enm rises, returns the charge XIN2Q's channel draws from enc
+XDMC enc enm enc vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2N enc pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enc decoupling: the divider switches' gates carry the tuning nets' ripple
+XCEC enc vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+* enc2: enc delayed ~4 ns (releases dvo, dso once the tails pull them)
+XRE2 enc enc2 vss sky130_fd_pr__res_high_po w=1 l=181
+XCE2 enc2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 *---------------------------------------------------------------- reference input
-* series switch: opens the reference path in power-down (ibias then floats to vref, no current)
-* W=20 L=0.5: at ss/-20 C/1.62 V its VGS is only ~0.9 V with body effect; W/L=40 keeps the
-* drop ~0.1 V so the external mirror stays in compliance
-XSWI ibias ena n1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* series switch XSWI2: opens the reference path in power-down (ibias then floats to vref, no
+* current), under the cascode XSWI1 (gate at vdd): si sits one Vth inside vdd when off, so
+* neither device sees the whole supply, and enc no longer couples into ibias (one switch on enc
+* lifted ibias 14 mV above vdd with n1 at vss; a stack of two on enc left si 0.17 V below vss
+* at disable). Each W/L=80: the pair has the W/L=40 of the former W=20 switch (drop ~0.1 V at
+* ss/-20 C/1.62 V, the external mirror stays in compliance)
+XSWI1 ibias vdd si vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XSWI2 si enc n1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * reference diode: 4 fingers of 2 um, 2.5 uA/um at L=0.6: low Vdsat keeps the mirror
 * outputs saturated down to ~0.2 V; L=0.6 keeps the n1 gate load (~0.6 pF) quick to charge.
 * All n1 mirror devices use the same 2 um finger and W >= 8 um (one model bin: exact ratios)
@@ -43,38 +85,92 @@ XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.1
 * switch closes (0.2 pF), so the n1 gate load (~0.6 pF) does not wait on 20 uA alone
 XCK ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * holds n1 (all nfet mirror gates) at vss in power-down
-XPDN1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPDN1 n1 pdg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * x5 of MN1 (10 fingers): 100 uA into the pfet diode
 XMN2 p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 *---------------------------------------------------------------- vbn / vbb
 * pfet diode 100 uA at 2.5 uA/um, L=0.5: VSG ~1.25 V at ss/-20 C leaves ~0.37 V for MN2
 XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* pulls the pfet mirror gate to vdd in power-down
-XPUP1 p1 ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the pfet mirror gate one nfet Vth below vdd in power-down (1.69 V at ff_hot), so MN2's
+* gate-drain kick when n1 rises stays inside vdd; W=4 for p1's return after disable (XCP)
+XPUP1 vdd enb p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate filter, 15 k and 1 pF to vdd (tau 15 ns): p1 falls within ~2 ns when n1 rises, and
+* XMP2/XMP3's gate-drain charge, fed through that fall, took vbn and vbb 5 mV below vss
+XRP p1 p1g vss sky130_fd_pr__res_high_po w=1 l=45.2
+XCP p1g vdd sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 * x2 of MP1: 200 uA each; sized to slew ~2.7 pF on vbn to 0.8 V in ~11 ns; the tails have since
-* grown to W = 540 um (about 4.6 pF on vbn), and the pair still settles in time (startup bench)
-XMP2 vbn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XMP3 vbb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* grown to W = 540 um (about 4.6 pF on vbn), and the pair still settles in time (startup bench).
+* The mirror runs from enable; through the hold-off its current goes into XPDBD and XPDBE
+XMP2 vbn p1g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XMP3 vbb p1g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * vbn diode: same L and 5 um fingers as a tail, 1/27 of it (W=20 vs 540) -> 5.4 mA per tail
 XDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * vbb diode: 2/15 of a buffer sink (W=20 vs 150) -> 1.5 mA per sink
 XDB vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* power-down pull-downs (tails and sinks off)
-XPDBN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDBB vbb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail hold-off: the tails start only once vbs has set the switch channels (design review R11);
+* enc delayed by res_high_po x MIM, which track the switch terminals' bias RC, then inverted
+XRD enc ndl vss sky130_fd_pr__res_high_po w=0.35 l=195
+XCD ndl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XIDP enbd ndl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIDN enbd ndl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bleeders: enbd rests ~10 mV inside vdd through the hold-off (slow ndl edge on XIDP's gate)
+* and ~7 mV above vss when on (RF on XPDBD/XPDBE's drains); no current in power-down
+XRBD enbd enb vss sky130_fd_pr__res_high_po w=0.35 l=600
+XRBV vdd enbd vss sky130_fd_pr__res_high_po w=0.35 l=600
+* hold vbn, vbb through the hold-off against MP2/MP3's 200 uA (~20 mV); L=0.3 leaks < 1 uA
+* into them when on
+XPDBD vbn enbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPDBE vbb enbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* hold-off start-up current, ~10 uA from enc: vbn and vbb already sit inside vss when p1g falls
+XRHN enc hn vss sky130_fd_pr__res_high_po w=0.35 l=200
+XSHN hn enbd vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRHB enc hb vss sky130_fd_pr__res_high_po w=0.35 l=200
+XSHB hb enbd vbb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+*---------------------------------------------------------------- range decode
+* switch gates at vss in power-down and through the hold-off (gate and channel both near 0 V),
+* then rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); L = 0.25 pfets
+* range buffered twice, strong (~50 ohm): the NOR inputs take the channel charge of XNI1/XNO1
+* while their drains swing at the release (the 1 kOhm pin took it 0.2 mV past the rail)
+XRBP rb range vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XRBN rb range vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XBBP rbb rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XBBN rbb rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* rangei = range and not enbd = nor(rb, enbd). XNI2 small (W=2: a slow charge of the core's 1 pF,
+* so ni1 barely sags into rb) and XNI1 wide: XNI2's gate charge at
+* the disable edge lifted ni1 past vdd through XNI1 (W=8/8). XNI4 W=0.5: slow fall of rangei
+* at disable (its gate-drain charge reached rb)
+XNI1 ni1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XNI2 rangei enbd ni1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI3 rangei rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI4 rangei enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* rangeb = not range and not enbd = nor(rbb, enbd), sized as rangei's
+XNO1 nb1 rbb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XNO2 rangeb enbd nb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO3 rangeb rbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO4 rangeb enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bleeders to vbs: hold each drive net about 15-30 mV inside the rails (20 uA through the on driver;
+* XNI3 and XNO3 at W=1 for the low side), so the switch gates' RF ripple (a few mV with the core's
+* 1 pF decaps) never takes a driver past the supply
+XRLI rangei vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
+XRLB rangeb vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 *---------------------------------------------------------------- vbv reference
 * refv = (vdd + 2*V(ndv))/3 ; feedback makes vbv*2/3 = refv  ->  vbv = vdd/2 + VGS(XMV)
 * (buffer input then sits at ~1.0 V at every corner, inside the pair's common-mode window)
-XSWV tv enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch: XSWV1 (enb) over XSWV2 (gate at vss): tvm rests at |Vtp| in power-down, so neither
+* device sees enb's overshoot against the divider at vss; 0.2 pF slows tvm's rise
+XSWV1 tvm enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCTV tvm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSWV2 tv vss tvm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy: returns the charge XSWV2's channel draws from tv as tvm rises (tv 4 mV below vss without)
+XDMV tv tvm tv vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRV1 tv  rv1  vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV2 rv1 refv vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV3 refv ndv vss sky130_fd_pr__res_high_po w=1 l=152.7
-* soft start: 50 fF on the 33 k divider source resistance rounds the refv step: vbv peaks at
-* 1.68 V at ff/85 C/1.98 V (1.69 V without it). 0.1 pF gave 1.65 V but, with the slow XMV gate,
-* held the start back to 42 ns (2 %) at ss/-20 C/1.62 V
-XCR refv vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* no soft-start cap on refv: refv must be up before the tail pulls on the pair, or dvo,
+* released by enc2, rises over vdd with the tail node at vss (vbv peaks at 1.68 V at ff_hot)
 * offset diode, fed ~8 uA by the 150 k divider: ~0.2 uA/um at L=0.5, VGS ~ Vth + 0.03 V.
 * RETUNE the vbv offset with this width only (x2 in W -> about -30 mV on vbv)
 XMV ndv ndv vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -96,19 +192,28 @@ XVM2 dvo dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=2
 XVO vbv dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * static sink 40 uA = 2x MN1: class-A bias of the pull-up (65 uA with the divider)
 XVS vbv n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* power-down: pull-up gate to vdd, output to vss. L=0.25, not 2: the L=2 gate (8 fF) kicked dvo
-* 30 mV above vdd when ena rose (XVO gate-drain 2.01 V at ff/85 C); W=0.5 is ample to hold dvo
-* at vdd (power-down current 7 nA at ff/85 C)
-XVPU dvo ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XVPD vbv enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down: pull-up gate to vdd, output to vss. XVPU holds dvo at vdd until enc2 rises, by
+* which time the tail pulls dvo inside vdd; W=16 (~100 ohm) keeps dvo within 2 mV of vdd while
+* refv and vbv move under it
+XVPU dvo enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XVPD vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up current from enc, 36 uA at enable (8 uA when on): vbv is already above vss when dvo's
+* fall through XVO's threshold kicks it down through XCCV (it went 10 mV below vss)
+XRUV enc vbv vss sky130_fd_pr__res_high_po w=1 l=152.7
 
 *---------------------------------------------------------------- vbs reference
 * refs = 5/8 vdd ; fbs = vbs + (vdd - vbs)/4 ; loop forces fbs = refs -> vbs = vdd/2
-* (input at 5/8 vdd = 1.0 V at 1.62 V: inside the pair's common-mode window; 25 k units)
-XSWS ts enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* (input at 5/8 vdd = 1.0 V at 1.62 V: inside the pair's common-mode window; 25 k units).
+* Switch, dummy and tsm cap as for vbv; the fbs branch feeds vbs ~20 uA from enable
+XSWS1 tsm enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCTS tsm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSWS2 ts vss tsm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMS ts tsm ts vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRS1 ts   rs1  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS2 rs1  rs2  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS3 rs2  refs vss sky130_fd_pr__res_high_po w=1 l=75.76
+* 50 fF: rounds refs's step, which XSA2's gate-drain cap couples into dso at enable
+XCRS refs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRS4 refs rs4  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS5 rs4  rs5  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS6 rs5  rs6  vss sky130_fd_pr__res_high_po w=1 l=75.76
@@ -129,19 +234,21 @@ XSM2 dso dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=1
 * pull-up: the load is 4 x (2k + 6p) (varactor segment B) and 4 x (20k + 2p), 32 pF in all;
 * W=48 sources ~1 mA at ss/-20 C/1.62 V to slew it to 0.8 V within the 100 ns budget (W=16: 100 ns)
 XSO vbs dso vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=12 ad=6.96 as=7.54 pd=55.16 ps=59.8
-* static sink 60 uA = 3x MN1 (the feedback divider adds ~9 uA): XSO then runs ~50 uA, and its gm
-* puts the output pole (gm/32 pF) far enough above the ~12 MHz crossover for 52 deg of margin
+* static sink 60 uA = 3x MN1 (the feedback divider adds ~9 uA): XSO then runs ~45 uA, and its gm
+* puts the output pole (gm/32 pF) far enough above the ~11 MHz crossover for 48 deg of margin
 * (1x MN1: 11 uA in XSO, 38 deg at ff/85 C)
 XSS vbs n1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-* power-down pull-up of dso: L=0.25 for the same reason as XVPU
-XSPU dso ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSPD vbs enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down pull-up of dso, released by enc2 as XVPU
+XSPU dso enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XSPD vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up current from enc, 13 uA at enable (6 uA when on), as XRUV
+XRUS enc vbs vss sky130_fd_pr__res_high_po w=1 l=460
 
 *---------------------------------------------------------------- compensation
-* vbs: Miller cap across the pull-up, 0.3 pF (dominant pole at dso; crossover 11-13 MHz); a larger
+* vbs: Miller cap across the pull-up, 0.3 pF (dominant pole at dso; crossover 10-12 MHz); a larger
 *      one lowers the margin (0.45 pF: 44 deg at ff/85 C), the load's RC zeros being above it
 XCCS dso vbs sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-* vbv: Miller cap, 70 fF: 60-64 deg of phase margin over the corners (bias_loop bench), small
+* vbv: Miller cap, 70 fF: 58-62 deg of phase margin over the corners (bias_loop bench), small
 *      enough to slew at ss.
 * No start-up kick on dvo: a kick cap from an inverter (tried) pulled vbv 0.11 V below vss
 * through this cap at enable and dvo 43 mV above vdd at power-down (2.09 V, 2.02 V on XVO)

@@ -5,10 +5,10 @@
 * Tank: L = 2 nH differential (gt_ind), about 4.25 pF a side -> 2.44 GHz at vtune = vdd/2.
 * Ports: tp tn  tank; vtune  tuning pin (0..vdd; raising it raises f); vbn  tail gate bias;
 *        vbv  gate bias of varactor segment A (1.46 V at tt); vbs  gate bias of segment B (vdd/2);
-*        vdd vss.
+*        en  gate of the divider switch (gt_core ties it to vbs: 0 in power-down); vss.
 * Junction areas (estimates, the same rule everywhere): 0.29 um of diffusion beside each finger,
 * shared between fingers: as = ad = 0.29*W, ps = pd = W + 0.58*nf (W total, nf fingers).
-.subckt gt_osc tp tn vtune vbn vbv vbs vdd vss
+.subckt gt_osc tp tn vtune vbn vbv vbs en vss
 
 * --- cross-coupled pair: 2.7 mA each at balance; W = 60 um (30 x 2 um fingers, L = 0.15) gives
 * gm about 20 mS at tt, gm*Rp,diff about 6 (>= 3 at ss_cold). Its gate and drain load about 0.1 pF a
@@ -58,9 +58,10 @@ XRB1 gb1 vbs vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 XRB2 gb2 vbs vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 
 * fixed tank capacitance: differential MIMs across the tank, two antiparallel so both sides see the
-* same bottom-plate load.
-XCF1 tp tn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
-XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
+* same bottom-plate load; 15.3 um long puts the extracted pair near 2445 MHz at tt (the layout's
+* wiring adds about 0.24 pF across each tank)
+XCF1 tp tn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=15.3
+XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=15.3
 
 * tuning divider: the varactor channels sit at vtf = 0.67 * vtune, where vtune is the pin's source
 * voltage: 15.1 k to vss below 2.4 k of res_high_po, with the pins' specified 5 kOhm source on top
@@ -75,6 +76,12 @@ XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7
 * within the start-up time. Dividers of 140 kOhm and 35 kOhm let the phase creep for 0.3-2 us
 * after enable (failures note).
 XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-XRT2 vtf vss vss sky130_fd_pr__res_high_po w=1.41 l=64.3
-XCT vtf vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XRT2 vtf rtb vss sky130_fd_pr__res_high_po w=1.41 l=64.3
+* divider switch: open in power-down, so no pin draws current (design review R10); vtf then sits
+* at the pin's voltage. Gate at vdd/2 when on: W/L = 40 gives about 0.4 kOhm at ss_cold, 3 % of
+* the divider (in the band and Kvco figures); L = 0.5 leaks pA at ff_hot
+XSWT rtb en vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+* filter MIM, two 22.35 um units (Magic draws units of at most 30 um)
+XCTa vtf vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCTb vtf vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 .ends gt_osc

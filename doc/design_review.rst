@@ -97,3 +97,63 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
        (vbs), so each terminal swings vdd/2 +- A/2. The stress bench also runs at +60 and -60 deg
        in both ranges (Vd found per corner).
      - stress bench; own row device_voltage, every corner
+
+Second review: the design as first built
+----------------------------------------
+
+One reviewer who had no part in the first build read the specification, the plan and the built
+netlists, benches and measurement code, worked cases by hand, and checked each against a run of
+the schematic. The build that followed (this one) answers each case as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R10
+     - Power-down current through the tuning pins: each tuning divider stayed connected with
+       en = 0 (39.9 uA a pin at tt, about 93 uA at ff_hot), and the current rows counted vdd and
+       ibias only.
+     - high
+     - A switch at the foot of each divider, open in power-down (its gate on vbs, 0 V then); both
+       current benches sum the DC current of every pin's source (vdd, ibias, vtune1, vtune2, en,
+       range), the power-down bench with both tuning pins at vdd.
+     - powerdown row (ff_hot) and supply row, every pin counted; startup row, every corner, from
+       vtf's power-down value
+   * - R11
+     - Switch gate overstress after every enable: the switch terminals rest at 0 V and follow vbs
+       with tau about 47 ns while the tank swing is full in 20 ns: 2.51-2.53 V at ff_hot; p1 of
+       gt_bias at 2.03 V at the enable edge; the stress bench started enabled.
+     - high
+     - Tails held off until vbs has biased the terminals (res_high_po x MIM delay in gt_bias);
+       terminal bias 10 kOhm; each switch gate behind 20 kOhm (it follows its channel); range
+       decode in gt_bias, gates at vss in power-down and through the hold-off; p1 held one Vth
+       below vdd; the stress bench adds two runs from the enable edge and every gt_bias MOSFET.
+     - own rows device_voltage (core, buffers) and bias_device_voltage (gt_bias), every corner,
+       from the enable edge; the latter is open (signoff/pending)
+   * - R12
+     - Phase noise set by the bias nets (about -102 dBc/Hz at 1 MHz by hand, against the stretch
+       row's -112).
+     - high (stretch row)
+     - Not built yet: the model's Leeson estimate with FM from every bias and tuning net comes
+       with the model.
+     - open (signoff/pending): model bench's pn_1mhz_dbc
+   * - R13
+     - Range switching while running: no bench changes range with the pair locked; the datasheet's
+       switching limit was taken from a wrong ratio.
+     - medium
+     - Not built yet: a range-switching bench with a row on its relock time comes with the model's
+       issue.
+     - open (signoff/pending)
+   * - R14
+     - CI time: about 89 transient runs a corner and the faults; extracted runs are slower.
+     - medium
+     - Magic's one-MOSFET-a-finger extraction merged into one instance a device (layout/merge.py:
+       a 150-ns run 630 s -> 41 s); the startup bench's three seeds cut to one (they settled within
+       2 ns of each other at tt).
+     - .ci/run prints each configuration's wall time; the closing note records the clean-clone
+       CI time

@@ -10,7 +10,9 @@
    printed.
 2. Start-up runs from the enable edge (en rises 0.1-0.2 ns through the pin's 1 kOhm; t_enable is
    its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) and
-   at Vd = 0 in the fine range, each with three fixed trrandom seeds, 400 ns each.
+   at Vd = 0 in the fine range, 400 ns each, with one fixed trrandom seed: three seeds settled
+   within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning node's
+   recovery, not the start phase, sets the time (design review R14).
    Each tank also carries a trrandom current: gaussian, a new value every 50 ps, sigma = 0.74 uA,
    the thermal noise of the tank's Rp,diff (about 300 Ohm) over the 10 GHz bandwidth of that step,
    sqrt(4 k T / Rp * 1 / (2 * 50 ps)) at 300 K (sized from Rp, not from a .noise run). It keeps a
@@ -30,7 +32,7 @@ from gt_meas import MeasureError, benches, osc  # noqa: E402
 from gt_meas.deck import band_cms, env, pair_deck, run_cli, run_many, steer  # noqa: E402
 
 EDGE = {2400.0: "lo", 2483.5: "hi"}   # names of the band's edges in the printed figures
-SEEDS = (11, 23, 37)
+SEEDS = (11,)   # one seed: three settled within 2 ns of each other (tt; design review R14)
 T_ENABLE = 0.15e-9
 OUTS = "v(out1p) v(out1n) v(out2p) v(out2n)"
 

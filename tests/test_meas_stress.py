@@ -79,3 +79,36 @@ def test_pair_list_comments_and_explicit_files(tmp_path):
 def test_project_pair_list_parses():
     pairs = benches.stress_pairs(Path(__file__).resolve().parents[1] / "benches" / "stress_pairs.txt")
     assert len(pairs) >= 40 and ("xdut.t1p", "xdut.t1n") in pairs
+
+
+NETLIST = """* a small block
+.subckt blk a b vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XR y b vss sky130_fd_pr__res_high_po w=1 l=5
+.ends blk
+"""
+
+
+def test_mos_pairs_known(tmp_path):
+    f = tmp_path / "blk.spice"
+    f.write_text(NETLIST)
+    pairs = benches.mos_pairs(f, "xdut.xb", {"a": "a", "b": "xdut.b", "vdd": "vdd"})
+    # per MOSFET: gate-source, gate-drain, drain-source; the resistor adds none
+    assert pairs == [("a", "vdd"), ("a", "xdut.xb.y"), ("xdut.xb.y", "vdd"),
+                     ("a", "0"), ("a", "xdut.xb.y"), ("xdut.xb.y", "0")]
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("XP ", "* XP ").replace("XN ", "* XN "),   # no MOSFET
+                                  NETLIST.replace(".subckt blk a b vdd vss", ""),           # no subckt
+                                  NETLIST.replace(" b vdd vss", " b c vdd vss")])          # port without probe
+def test_mos_pairs_bad_fails(tmp_path, text):
+    f = tmp_path / "blk.spice"
+    f.write_text(text)
+    with pytest.raises(MeasureError):
+        benches.mos_pairs(f, "xdut.xb", {"a": "a", "b": "xdut.b", "vdd": "vdd"})
+
+
+def test_mos_pairs_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.mos_pairs(tmp_path / "none.spice", "x", {})

@@ -20,7 +20,7 @@ Ren enx en 1k
 
 * vss through a 0 V source, so that the device list below can name it
 Vss vss 0 0
-XDUT ibias en vbn vbb vbv vbs vdd vss gt_bias
+XDUT ibias en vss vbn vbb vbv vbs enc rangei rangeb vdd vss gt_bias
 
 * oscillator tails (real devices), drains held at 1.0 V by measuring sources
 Vt1 dt1 0 1.0
@@ -149,22 +149,49 @@ end
 * design/gt_bias.spice: keep it in step with the cell.
 set dv = ( )
 set dv = ( $dv xin1p  xdut.enb   xdut.eni   vdd )
-set dv = ( $dv xin1n  xdut.enb   xdut.eni   vss )
-set dv = ( $dv xin2p  xdut.ena   xdut.enb   vdd )
-set dv = ( $dv xin2n  xdut.ena   xdut.enb   vss )
-set dv = ( $dv xswi   ibias      xdut.ena   xdut.n1 )
+set dv = ( $dv xin1a  xdut.enb   vdd        xdut.ena )
+set dv = ( $dv xin1b  xdut.ena   xdut.eni   vss )
+set dv = ( $dv xpf    vdd        xdut.enb   xdut.pdg )
+set dv = ( $dv xpg    xdut.pdg   enc        xdut.pgm )
+set dv = ( $dv xpg2   xdut.pgm   xdut.eni   vss )
+set dv = ( $dv xpb    xdut.pbm   xdut.enb   vdd )
+set dv = ( $dv xpb2   xdut.pdg   xdut.pdg   xdut.pbm )
+set dv = ( $dv xin2p  xdut.enm   xdut.enb   vdd )
+set dv = ( $dv xin2q  enc        vss        xdut.enm )
+set dv = ( $dv xdmc   enc        xdut.enm   enc )
+set dv = ( $dv xin2n  enc        xdut.pdg   vss )
+set dv = ( $dv xswi1  ibias      vdd        xdut.si )
+set dv = ( $dv xswi2  xdut.si    enc        xdut.n1 )
 set dv = ( $dv xmn1   xdut.n1    xdut.n1    vss )
-set dv = ( $dv xpdn1  xdut.n1    xdut.enb   vss )
+set dv = ( $dv xpdn1  xdut.n1    xdut.pdg   vss )
 set dv = ( $dv xmn2   xdut.p1    xdut.n1    vss )
 set dv = ( $dv xmp1   xdut.p1    xdut.p1    vdd )
-set dv = ( $dv xpup1  xdut.p1    xdut.ena   vdd )
-set dv = ( $dv xmp2   vbn        xdut.p1    vdd )
-set dv = ( $dv xmp3   vbb        xdut.p1    vdd )
+set dv = ( $dv xpup1  vdd        xdut.enb   xdut.p1 )
+set dv = ( $dv xmp2   vbn        xdut.p1g   vdd )
+set dv = ( $dv xmp3   vbb        xdut.p1g   vdd )
 set dv = ( $dv xdn    vbn        vbn        vss )
 set dv = ( $dv xdb    vbb        vbb        vss )
-set dv = ( $dv xpdbn  vbn        xdut.enb   vss )
-set dv = ( $dv xpdbb  vbb        xdut.enb   vss )
-set dv = ( $dv xswv   xdut.tv    xdut.enb   vdd )
+set dv = ( $dv xidp   xdut.enbd  xdut.ndl   vdd )
+set dv = ( $dv xidn   xdut.enbd  xdut.ndl   vss )
+set dv = ( $dv xpdbd  vbn        xdut.enbd  vss )
+set dv = ( $dv xpdbe  vbb        xdut.enbd  vss )
+set dv = ( $dv xshn   xdut.hn    xdut.enbd  vbn )
+set dv = ( $dv xshb   xdut.hb    xdut.enbd  vbb )
+set dv = ( $dv xrbp   xdut.rb    vss        vdd )
+set dv = ( $dv xrbn   xdut.rb    vss        vss )
+set dv = ( $dv xbbp   xdut.rbb   xdut.rb    vdd )
+set dv = ( $dv xbbn   xdut.rbb   xdut.rb    vss )
+set dv = ( $dv xni1   xdut.ni1   xdut.rb    vdd )
+set dv = ( $dv xni2   rangei     xdut.enbd  xdut.ni1 )
+set dv = ( $dv xni3   rangei     xdut.rb    vss )
+set dv = ( $dv xni4   rangei     xdut.enbd  vss )
+set dv = ( $dv xno1   xdut.nb1   xdut.rbb   vdd )
+set dv = ( $dv xno2   rangeb     xdut.enbd  xdut.nb1 )
+set dv = ( $dv xno3   rangeb     xdut.rbb   vss )
+set dv = ( $dv xno4   rangeb     xdut.enbd  vss )
+set dv = ( $dv xswv1  xdut.tvm   xdut.enb   vdd )
+set dv = ( $dv xswv2  xdut.tv    vss        xdut.tvm )
+set dv = ( $dv xdmv   xdut.tv    xdut.tvm   xdut.tv )
 set dv = ( $dv xmv    xdut.ndv   xdut.ndv   vss )
 set dv = ( $dv xvt    xdut.tvs   xdut.n1    vss )
 set dv = ( $dv xva1   xdut.dva   xdut.fbv   xdut.tvs )
@@ -173,9 +200,11 @@ set dv = ( $dv xvm1   xdut.dva   xdut.dva   vdd )
 set dv = ( $dv xvm2   xdut.dvo   xdut.dva   vdd )
 set dv = ( $dv xvo    vbv        xdut.dvo   vdd )
 set dv = ( $dv xvs    vbv        xdut.n1    vss )
-set dv = ( $dv xvpu   xdut.dvo   xdut.ena   vdd )
-set dv = ( $dv xvpd   vbv        xdut.enb   vss )
-set dv = ( $dv xsws   xdut.ts    xdut.enb   vdd )
+set dv = ( $dv xvpu   xdut.dvo   xdut.enc2  vdd )
+set dv = ( $dv xvpd   vbv        xdut.pdg   vss )
+set dv = ( $dv xsws1  xdut.tsm   xdut.enb   vdd )
+set dv = ( $dv xsws2  xdut.ts    vss        xdut.tsm )
+set dv = ( $dv xdms   xdut.ts    xdut.tsm   xdut.ts )
 set dv = ( $dv xst    xdut.tss   xdut.n1    vss )
 set dv = ( $dv xsa1   xdut.dsa   xdut.fbs   xdut.tss )
 set dv = ( $dv xsa2   xdut.dso   xdut.refs  xdut.tss )
@@ -183,8 +212,8 @@ set dv = ( $dv xsm1   xdut.dsa   xdut.dsa   vdd )
 set dv = ( $dv xsm2   xdut.dso   xdut.dsa   vdd )
 set dv = ( $dv xso    vbs        xdut.dso   vdd )
 set dv = ( $dv xss    vbs        xdut.n1    vss )
-set dv = ( $dv xspu   xdut.dso   xdut.ena   vdd )
-set dv = ( $dv xspd   vbs        xdut.enb   vss )
+set dv = ( $dv xspu   xdut.dso   xdut.enc2  vdd )
+set dv = ( $dv xspd   vbs        xdut.pdg   vss )
 let vgs_max = 0
 let vgd_max = 0
 let vds_max = 0

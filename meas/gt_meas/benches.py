@@ -129,12 +129,48 @@ def stress_pairs(path):
     return pairs
 
 
-def stress(d, pairs_file=None, files=None):
+def mos_pairs(netlist, prefix, ports):
+    """Gate-source, gate-drain and drain-source pairs of every MOSFET (an X line of a *fet_01v8
+    model) inside the one .subckt of `netlist`, as probed from the bench: an inner node n becomes
+    PREFIX.n, a port p becomes ports[p], vss becomes 0. Raises on a missing file, no subcircuit,
+    a port without a probe name, or no MOSFET."""
+    netlist = Path(netlist)
+    try:
+        lines = netlist.read_text().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{netlist}: cannot read ({exc.strerror or exc})") from None
+    head = [ln.split() for ln in lines if ln.lower().startswith(".subckt")]
+    if len(head) != 1:
+        raise MeasureError(f"{netlist.name}: expected one .subckt, found {len(head)}")
+    sub_ports = head[0][2:]
+    missing = [p for p in sub_ports if p not in ports and p != "vss"]
+    if missing:
+        raise MeasureError(f"{netlist.name}: no probe name for port(s) {' '.join(missing)}")
+
+    def probe(n):
+        if n == "vss":
+            return "0"
+        return ports[n] if n in sub_ports else f"{prefix}.{n}"
+
+    pairs = []
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][0] in "Xx" and tok[5].lower().endswith("fet_01v8"):
+            d, g, s = (probe(n) for n in tok[1:4])
+            pairs += [(g, s), (g, d), (d, s)]
+    if not pairs:
+        raise MeasureError(f"{netlist.name}: no MOSFET found")
+    return pairs
+
+
+def stress(d, pairs_file=None, files=None, pairs=None):
     """Largest |v(a) - v(b)| over every listed terminal pair and every run (V); the runs are
-    `files` or every stress_*.txt in d, the pairs from `pairs_file` or d/stress_pairs.txt.
+    `files` or every stress_*.txt in d, the pairs `pairs`, or else those of `pairs_file` or
+    d/stress_pairs.txt.
     Returns ([("vox_max_v", V)], (run, a, b)) with the run and pair where it occurs."""
     d = Path(d)
-    pairs = stress_pairs(pairs_file or d / "stress_pairs.txt")
+    if pairs is None:
+        pairs = stress_pairs(pairs_file or d / "stress_pairs.txt")
     if files is None:
         files = sorted(f for f in d.glob("stress_*.txt") if f.name != "stress_pairs.txt")
     if not files:

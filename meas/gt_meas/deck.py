@@ -67,6 +67,50 @@ def pair_deck(title, params, body):
         ""])
 
 
+def subckt_body(text, name):
+    """The element lines of .subckt NAME in a netlist's text (continuations joined)."""
+    lines, body, inside = [], [], False
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name:
+            inside = True
+        elif inside and tok[0].lower() == ".ends":
+            return body
+        elif inside and not tok[0].startswith("*"):
+            body.append(tok)
+    raise MeasureError(f"no .subckt {name} in the netlist")
+
+
+def core_probes(names, netlist_text, path="xdut.xcore."):
+    """Probe names inside gt_core as the netlist has them. A schematic gt_core keeps its instances
+    (xdut.xcore.x1.ga1); an extracted one is flat, its inner nets named instance_net
+    (xdut.xcore.x1_ga1). Names outside `path` pass unchanged; an inner net the netlist lacks
+    raises MeasureError."""
+    body = subckt_body(netlist_text, "gt_core")
+    insts = {t[0].lower() for t in body if t[0][0] in "Xx" and t[-1].lower() in ("gt_osc", "gt_coupler")}
+    nets = {n.lower() for t in body for n in t[1:] if "=" not in n}
+    out = {}
+    for name in names:
+        if not name.lower().startswith(path):
+            out[name] = name
+            continue
+        inner = name[len(path):].lower().split(".")
+        if len(inner) == 2 and inner[0] in insts:
+            out[name] = name
+        elif len(inner) == 2 and "_".join(inner) in nets:
+            out[name] = path + "_".join(inner)
+        else:
+            raise MeasureError(f"probe {name}: no such net in gt_core")
+    return out
+
+
 def run_one(folder, deck, products):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -90,11 +90,69 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
 23. **Start-up of the biases too slow at ss_cold with the real loads** (vbv 46.9 ns, vbs
     103 ns). Cause: the vbv reference's soft start and a vbs pull-up too small for segment B. Fix:
     soft-start capacitor halved, pull-up x3.
-24. **Still open: p1 reaches 2.03 V for about 1 ns at the enable edge at ff_hot** (bias design
-    bench), 50 mV over the device limit; listed in signoff/pending.
+24. **p1 reached 2.03 V for about 1 ns at the enable edge at ff_hot** (bias design bench), 50 mV
+    over the device limit. Cause: with p1 pulled up to vdd itself, n1's jump at enable kicked it
+    through MN2's gate-drain capacitance. Fix (second build): an nfet pull-up holds p1 one Vth
+    below vdd in power-down and through the tail hold-off, and MN2 reaches p1 through a hold-off
+    switch: 1.74 V at most (stress bench, ff_hot). See 29.
 
 ## Benches
 
 25. **`alter ... = $&vdd` failed** ("no assignment found"). Cause: `.param vdd` is not a vector,
     and vectors do not outlive their plot. Fix: each deck reads v(vdd) of its first run into a
     control variable before `destroy all`.
+
+## The second build: repairs and the drawn core (design review R10-R14)
+
+26. **Every tuning pin drew current in power-down** (R10: 39.9 uA a pin at tt, about 93 uA at
+    ff_hot with the pins at 1.98 V), and neither current row counted it. Cause: the tuning divider
+    (17.5 kOhm to vss) stayed connected with en = 0. Fix: a switch at the foot of each divider,
+    open in power-down, so vtf rests at the pin's voltage and no pin has a DC path; both current
+    benches now sum the DC current of every pin's source: 9.9 nA in all at ff_hot with the pins at
+    vdd (1.8 nA of it from the tuning pins), 17.29 mA at tt (schematic, powerdown and supply benches).
+27. **The coupling switches' gates saw 2.5 V after every enable** (R11). Cause: the switch
+    terminals rest at 0 V in power-down and follow vbs through 20 kOhm and about 2.35 pF (tau
+    about 47 ns), while the tank swing is full 20 ns after enable. Fixes, all in the first cut of
+    this build: the tails are held off until vbs has biased the terminals (a res_high_po x MIM
+    delay in gt_bias, which tracks the terminals' own RC; about 45-60 ns); the terminals' bias
+    resistors 20 -> 10 kOhm; each switch gate behind its own 20 kOhm, so it follows its channel's
+    swing and the gate-channel voltage stays at its DC value; the range decode moved into gt_bias,
+    holding both gate drives at vss in power-down and through the hold-off. Switch gates: 1.57 V at
+    most (enable runs, ff_hot, schematic). Start-up at tt: 141 -> 146.5 ns (startup bench,
+    schematic), since the tuning node's recovery, which runs during the hold-off, sets the time.
+28. **The range drive rode 36 mV above vdd** (2.016 V at ff_hot) once the gates had resistors:
+    the gates' RF current through 20 kOhm into a driver of a few kOhm. Fix: 0.5 pF MIM on each
+    drive net in the core, and a 50 kOhm bleeder from each to vbs that holds the high level 20 mV
+    below vdd and the low level above 0 V, so the remaining 0.6 mV of ripple stays inside the
+    rails.
+29. **Rail-level nodes of gt_bias are kicked past the rails at the enable edge** (own row
+    bias_device_voltage, stress bench from the enable edge, ff_hot, where the limit equals the
+    supply). The kicks are capacitive (a switch's gate-drain, an inverter's Miller feedthrough, a
+    mirror gate falling onto a floating output). Attempt 1: p1's pull-up and the hold-off switch
+    (see 24): worst 2.002 V, the vbv reference switch's drain kicked 22 mV below 0. Attempt 2:
+    both reference switches stacked, the hold-off switch smaller, decaps on enc and ensw:
+    1.991 V. Attempt 3: the enable filter 20 -> 60 kOhm and 50 fF on enb: 1.9909 V (vbb kicked
+    11 mV below 0 at the hold-off release).
+30. **The divider switch's gate sat a full supply above its drain** (device_voltage 1.9802 V at
+    ff_hot with both pins at 0 V: the varactors' small DC current pulls the divider foot 0.2 mV
+    below 0). Fix: the switch's gate on vbs (vdd/2, 0 V in power-down) instead of a logic enable:
+    about 1 V across it, and gt_core needs no enable port.
+31. **The extracted core ran at 2334 MHz against the schematic's 2465 MHz at tt** (pair, Vd = 0).
+    Cause: about 0.24 pF of wiring capacitance across each tank (mostly the MIMs' and straps'
+    fringe). Fix: the fixed MIMs 17.7 x 17.7 -> 17.7 x 14.4 um in schematic and layout: 2473 MHz
+    extracted at tt; band margins 136 / 79 / 62 MHz at tt / ss_cold / ff_hot (band bench,
+    extracted).
+32. **An extracted run took 630 s for 150 ns** (tt, one thread), against 30 s for the schematic.
+    Cause: Magic writes one MOSFET a finger, 1,072 in gt_core. Fix: layout/merge.py merges each
+    device's fingers (same nets, model, L and finger width) into one instance with w summed and
+    nf the count: 21 devices, 41 s, the locked frequency within 1.3 MHz of the unmerged netlist.
+    The sign-off simulates this netlist (extracted = in the configurations), after matching it
+    against the schematic.
+33. **The top cell's port labels were on no metal of that cell**, so Magic's hierarchical
+    extraction left every port unconnected (the tank nets came out as XC/an and the like). Fix:
+    each port label gets its own metal in the top cell.
+34. **Magic 8.3 dropped the poly resistors' marker after a full DRC check**: a GDS or an
+    extraction made after it had no res_high_po (LVS: "res_high_po: 0 in the layout"). Fix: the
+    script extracts before the full check and returns to the fast style before writing GDS.
+35. **gt_osc's vdd port connected to nothing**, so its layout had no vdd label and the sign-off
+    could not match the cell's ports. Fix: vdd taken out of gt_osc (no device of the core uses it).
