@@ -24,53 +24,65 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 | block | file | what |
 |---|---|---|
-| gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider and filter |
-| gt_coupler | design/gt_coupler.spice | per path: Rw = 900 Ohm; fine branch Rf/2 - Cs - TG - Cs - Rf/2, symmetric about the TG, AC-coupled so the switch channel sits at vdd/2; the range inverter |
-| gt_core | design/gt_core.spice | two gt_osc and one gt_coupler: the cell to be drawn |
-| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable inverters; vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators |
+| gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider (opened in power-down) and filter |
+| gt_coupler | design/gt_coupler.spice | per path: Rw = 900 Ohm; fine branch Rf/2 - Cs - TG - Cs - Rf/2, symmetric about the TG, AC-coupled so the switch channel sits at vdd/2; decaps on the switch gate drives |
+| gt_core | design/gt_core.spice, layout/gt_core.tcl | two gt_osc and one gt_coupler: the drawn cell (Magic), simulated extracted |
+| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode; vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators |
 | gt_buf | design/gt_buf.spice | differential nfet_01v8 source follower, 1.5 mA a side |
 | gt_ind | design/gt_ind.spice | lumped centre-tapped tank inductor, 2 x 1 nH, Q = 10 at 2.4 GHz (outside the drawn core) |
-| gt_pair | design/gt_pair.spice | the IP top, with estimated wire loads |
+| gt_pair | design/gt_pair.spice | the IP top, with estimated wire loads outside the drawn core |
 
 ## Results
 
-From `signoff run signoff/grip_tandem.toml` (signoff 1.6c) on the design of commit dbca0d1, 2026-12-23: SIGNOFF OPEN (every failure is in signoff/pending: the model's row). Every figure is from the schematic (gt_core is not drawn yet): at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the phase offset over 30 fixed-seed mismatch samples at tt. Wide and startup steer at the two common modes that put the pair at 2400 and 2483.5 MHz. The last six rows are the project's own (design review R1, R2 and the bias regulators' stability).
+From the clean-clone CI run of commit 8149343 (`.ci/run`, signoff 1.6c), 2026-12-23: SIGNOFF FAIL,
+and so not signed off: the wide bench did not finish on the extracted core within its 40 minutes at
+any corner (no reach or amplitude figure), fine_sensitivity missed at ss_cold (0.502 against 0.5),
+and the gt_bias device-voltage row missed by 0.1 mV at ff_hot. These rows now stand in
+signoff/pending. gt_core is extracted (its fingers merged, layout/merge.py); gt_bias and the buffers
+are schematics. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high), ff_hot
+(ff, 1.98 V, 85 C, res and cap low); the phase offset over 30 fixed-seed mismatch samples at tt. The
+rows after the stretch rows are the project's own (design review R1, R2, R11 and the bias
+regulators' stability). `signoff run signoff/gt_core.toml` in the same run: SIGNOFF PASS (DRC, LVS,
+extraction, the symmetry row, the layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2456.5 | MHz | tt | 2456.5 | 2456.5 | met on the schematic |
-| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 51.784 | MHz | ss_cold | 51.784 | 150.32 | met on the schematic |
-| Wide range: most positive locked phase difference | at least 60 | 85.384 | deg | ss_cold | 85.384 | 91.588 | met on the schematic |
-| Wide range: most negative locked phase difference | at most -60 | -85.382 | deg | ss_cold | -91.588 | -85.382 | met on the schematic |
-| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.73037 | V | ss_cold | 0.73037 | 0.86104 | met on the schematic |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.43721 |  | ss_cold | 0.27482 | 0.43721 | met on the schematic |
-| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 140.93 | ns | tt | 114.15 | 140.93 | met on the schematic |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | 1.1365 | deg | tt sample 17 | -0.58783 | 1.1365 | met on the schematic |
-| Active current, enabled | at most 22 | 17.188 | mA | tt | 17.188 | 17.188 | met on the schematic |
-| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.0075873 | uA | ff_hot | 0.0075873 | 0.0075873 | met on the schematic |
+| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2446 | MHz | tt | 2446 | 2446 | met |
+| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 34.346 | MHz | ss_cold | 34.346 | 133.69 | met |
+| Wide range: most positive locked phase difference | at least 60 |  | deg |  |  |  | not measured |
+| Wide range: most negative locked phase difference | at most -60 |  | deg |  |  |  | not measured |
+| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 |  | V |  |  |  | not measured |
+| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.50215 |  | ss_cold | 0.30068 | 0.50215 | missed |
+| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 190.95 | ns | ss_cold | 151.71 | 190.95 | met |
+| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.1766 | deg | tt sample 24 | -1.1766 | 0.63902 | met |
+| Active current, enabled | at most 22 | 17.313 | mA | tt | 17.313 | 17.313 | met |
+| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.011171 | uA | ff_hot | 0.011171 | 0.011171 | met |
 | Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 |  | deg |  |  |  | not measured |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Wide range reaches +80 deg, locked | at least 80 | 85.384 | deg | ss_cold | 85.384 | 91.588 | met on the schematic (stretch) |
-| Wide range reaches -80 deg, locked | at most -80 | -85.382 | deg | ss_cold | -91.588 | -85.382 | met on the schematic (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair or buffer device, at Vd = 0 and steered to +-60 deg in both ranges (R1) | at most 1.98 | 1.812 | V | ff_hot | 1.6505 | 1.812 | met on the schematic |
-| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -2.331e-06 | deg | ss_cold | -2.331e-06 | 1.0074e-07 | met on the schematic |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 59.859 | deg | ff_hot | 59.859 | 64.364 | met on the schematic |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 51.017 | deg | ff_hot | 51.017 | 57.921 | met on the schematic |
-| Gain margin of the vbv regulator's loop | at least 10 | 22.279 | dB | ss_cold | 22.279 | 26.774 | met on the schematic |
-| Gain margin of the vbs regulator's loop | at least 10 | 27.255 | dB | ss_cold | 27.255 | 29.876 | met on the schematic |
+| Wide range reaches +80 deg, locked | at least 80 |  | deg |  |  |  | not measured (stretch) |
+| Wide range reaches -80 deg, locked | at most -80 |  | deg |  |  |  | not measured (stretch) |
+| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, and from the enable edge (R1, R11) | at most 1.98 | 1.8929 | V | ff_hot | 1.6371 | 1.8929 | met |
+| Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.9801 | V | ff_hot | 1.62 | 1.9801 | missed |
+| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.33193 | deg | ss_cold | -0.33193 | -0.12139 | met |
+| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.362 | met |
+| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.666 | deg | ff_hot | 48.666 | 56.988 | met |
+| Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met |
+| Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.729 | met |
 
 ## Set up and run
 
 On a fresh machine with the tools below, from the project's root:
 
     make demo    # the pair at typical: locked frequency, phase and amplitude at a few Vd
-    make test    # what CI runs: the unit tests, then `signoff run` on each configuration
+    make layout  # gt_core in Magic: build/layout/gt_core.gds and the extracted netlist
+    make test    # what CI runs: the unit tests, the layout, then `signoff run` on each configuration
 
 `make test` makes a Python venv under build/ (numpy, scipy, matplotlib, pytest) on first use;
 `.ci/run` installs the same and then calls `make test`.
 
-Tools the project needs: ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3.11, GNU
-make and patch, and **signoff**, the project's sign-off command. Only a configuration whose
+Tools the project needs: ngspice 45, Magic 8.3, the SKY130 kit under $PDK_ROOT (sky130A), Python
+3.11, GNU make and patch, KLayout's Python for the layout picture (`make layout-plot`), and
+**signoff**, the project's sign-off command. Only a configuration whose
 `signoff run` ends in the line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which `make test` prints.
 
@@ -82,8 +94,12 @@ that failed stands in signoff/pending, which `make test` prints.
   (blocks/), and the crossings' configuration (crossings/, `make crossings`, outside CI).
 - meas/: measurement code (gt_meas: waveform reader, oscillator measures, edge and band-edge
   searches, deck building) and the command benches wide.py, startup.py and stress.py.
-- signoff/: grip_tandem.toml (kind models: every row, on the schematic until gt_core is drawn),
-  its locked limits, and pending.
+- layout/: gt_core.tcl (the drawn cell: core 1 | coupler | core 2, core 2 the same cell
+  mirrored, bias rails and ports), one script a block (gt_osc.tcl, gt_coupler.tcl), merge.py
+  (the extracted netlist with each device's fingers merged: the one simulated) and plot.py (the
+  layout picture).
+- signoff/: grip_tandem.toml (kind models: every row, with gt_core extracted), gt_core.toml (kind
+  analog: DRC, LVS, extraction and the layout's symmetry row), their locked limits, and pending.
 - tests/: unit tests of the measurement code; tests/faults/: the planted faults.
 - doc/: design_review.rst (the plan's review and the test that covers each case), failures.md
   (each design failure with cause and fix), datasheet.md with its plots (made by `make plots`),
