@@ -132,7 +132,12 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     (see 24): worst 2.002 V, the vbv reference switch's drain kicked 22 mV below 0. Attempt 2:
     both reference switches stacked, the hold-off switch smaller, decaps on enc and ensw:
     1.991 V. Attempt 3: the enable filter 20 -> 60 kOhm and 50 fF on enb: 1.9909 V (vbb kicked
-    11 mV below 0 at the hold-off release).
+    11 mV below 0 at the hold-off release). Attempt 4: the enable resequenced so that every node
+    resting on a rail is held through each event (cascoded enable and reference switches, a
+    power-down gate net one Vth inside vdd, vbn and vbb held through the hold-off, start-up
+    currents into vbv and vbs, the range decode as two NORs behind a strong buffer): 1.98002 V
+    with the core's 20 kOhm gate resistors, 1.9801 V once the switch gates take the drive nets
+    directly (rb 0.1 mV below vss at the hold-off release; clean-clone CI of 8149343). Open.
 30. **The divider switch's gate sat a full supply above its drain** (device_voltage 1.9802 V at
     ff_hot with both pins at 0 V: the varactors' small DC current pulls the divider foot 0.2 mV
     below 0). Fix: the switch's gate on vbs (vdd/2, 0 V in power-down) instead of a logic enable:
@@ -156,3 +161,13 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     script extracts before the full check and returns to the fast style before writing GDS.
 35. **gt_osc's vdd port connected to nothing**, so its layout had no vdd label and the sign-off
     could not match the cell's ports. Fix: vdd taken out of gt_osc (no device of the core uses it).
+36. **The fine ratio rose to 0.60 at ss_cold** (schematic, fine bench) once each switch gate sat
+    behind 20 kOhm: the gate follows its channel, so the switch keeps only its DC overdrive, and
+    at ss_cold (0.81 V channel) the pfet adds nothing. 2 kOhm and 0.6 kOhm behaved the same (0.60,
+    0.54). Fix: gates on the drive nets directly (0.46), Rf/2 1.18 -> 0.7 um (0.43 on the
+    schematic); with 1 pF decaps on the drive nets the extracted core still gives 0.502 at ss_cold
+    (clean-clone CI of 8149343): open.
+37. **The wide bench did not finish on the extracted core** within 40 minutes at any corner
+    (clean-clone CI of 8149343): a merged extracted 400-ns run takes about 110 s, and the bench
+    makes up to 12 of them a corner, two at a time, while the other benches share the 8 cores.
+    Open: the bench's runs must come down by count (design review R14).
