@@ -25,7 +25,8 @@ XRWN an bn vss sky130_fd_pr__res_high_po w=2.85 l=6.64
 XRFP1 ap  rp1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
 XRFP2 bp  rp2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
 * Cs = 2 pF (two 22.35 um units: Magic draws at most 30 um): 33 Ohm at 2.44 GHz, so the branch
-* stays mostly resistive (coupling angle about 8 deg). Top plates to the resistors, bottom plates to the TG, both sides alike.
+* stays mostly resistive (coupling angle about 8 deg). Top plates to the resistors, bottom plates
+* to the TG, both sides alike.
 XCSP1a rp1 xp sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCSP1b rp1 xp sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCSP2a rp2 yp sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
@@ -35,8 +36,8 @@ XCSP2b rp2 yp sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 * 16/32 um gave Rfine/Rwide = 0.58 there (see the failures note).
 XTNP xp rangei yp vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
 XTPP xp rangeb yp vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=40 ad=23.2 as=23.2 pd=103.2 ps=103.2
-* channel bias: 20 kOhm from each TG terminal to vbs (no DC current: the branch is AC-coupled);
-* 20 kOhm behind Cs loads a tank by under 1 % when the TG is off.
+* channel bias: 10 kOhm from each TG terminal to vbs (no DC current: the branch is AC-coupled);
+* tau with Cs about 24 ns, inside the tails' hold-off; loads a tank by about 1.5 % when the TG is off
 XRBPX xp vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRBPY yp vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 
@@ -53,8 +54,8 @@ XRBNX xn vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRBNY yn vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * --- decoupling of the gate drive nets: the gates' RF current would ripple them through gt_bias's
-* drivers; 1 pF is 66 Ohm at 2.4 GHz (+-10 mV of ripple with 0.5 pF, against 7 mV of offset). The gates take the drive nets directly: a
-* series gate resistor, even 0.6 kOhm, let each gate follow its channel and raised the fine ratio
+* drivers; 1 pF is 66 Ohm at 2.4 GHz (+-10 mV of ripple with 0.5 pF, against 7 mV of offset).
+* The gates take the drive nets directly: a series gate resistor, even 0.6 kOhm, let each gate follow its channel and raised the fine ratio
 * from 0.45 to 0.54-0.60 at ss_cold (failures note)
 XCDI rangei vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCDB rangeb vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
