@@ -2,7 +2,8 @@
 * them. Core 2 is core 1 mirrored about the vertical axis; the coupler sits between them.
 * Ports: t1p t1n t2p t2n  tanks (the lumped inductors gt_ind connect outside the cell);
 *        vtune1 vtune2  tuning pins (Vd = vtune2 - vtune1; raising one raises its core's f);
-*        vbn  tail bias; vbv, vbs  varactor-segment and TG-channel biases; rangei, rangeb  switch gate drives from gt_bias (fine: rangei = 1).
+*        vbn  tail bias; vbv, vbs  varactor-segment and TG-channel biases;
+*        rangei, rangeb  switch gate drives from gt_bias (fine: rangei = 1).
 .include gt_osc.spice
 .include gt_coupler.spice
 .subckt gt_core t1p t1n t2p t2n vtune1 vtune2 vbn vbv vbs rangei rangeb vdd vss

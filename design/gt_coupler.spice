@@ -55,7 +55,8 @@ XRBNY yn vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * --- decoupling of the gate drive nets: the gates' RF current would ripple them through gt_bias's
 * drivers; 1 pF is 66 Ohm at 2.4 GHz (+-10 mV of ripple with 0.5 pF, against 7 mV of offset).
-* The gates take the drive nets directly: a series gate resistor, even 0.6 kOhm, let each gate follow its channel and raised the fine ratio
+* The gates take the drive nets directly: a series gate resistor, even 0.6 kOhm, let each gate
+* follow its channel and raised the fine ratio
 * from 0.45 to 0.54-0.60 at ss_cold (failures note)
 XCDI rangei vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCDB rangeb vss sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
