@@ -84,7 +84,7 @@ def main():
                  "rng": rng}
             body = START_BODY % (seed, f"startup_{tag}.txt", OUTS)
             jobs.append((out / tag, pair_deck(f"startup {tag}", p, body), [f"startup_{tag}.txt"]))
-    folders = run_many(jobs)
+    folders = run_many(jobs, parallel=3)
     files = [fo / f"startup_{fo.name}.txt" for fo in folders]
     refs = {str(fi): refs_of[fi.parent.name.rsplit("_s", 1)[0]] for fi in files}
     worst, per = benches.settle(files, T_ENABLE, refs)

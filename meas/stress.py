@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """stress: command bench of grip-tandem's device voltages (design review R1, second review case 2).
 
-Runs, each 150 ns, enabled from the start with the 1 mV tank imbalance:
+Runs, enabled from the start with the 1 mV tank imbalance (150 ns, or 200 ns steered):
   - Vd = 0 with both tuning pins at 0 V and both at vdd, in the wide range and in the fine range;
   - the phase steered to +60 and -60 deg in each range, at vdd/2 common mode: the Vd of each is
-    found first with 200-ns runs (sine law, then secant: gt_meas.search.vd_for_phase), then the
-    stress run is made there.
+    found with 200-ns runs (sine law, then secant: gt_meas.search.vd_for_phase) that save the
+    stress nodes, and the search's last run, within 1 deg of the target, is the stress run.
 and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide and fine, 200 ns,
 with the start-up bench's edge, imbalance and tank noise.
 Prints vox_max_v, the largest |v(a) - v(b)| over the terminal pairs of benches/stress_pairs.txt
@@ -15,6 +15,7 @@ design/gt_bias.spice), over every run, and where it occurs; and the steered runs
 Exits non-zero on any failed simulation or measurement, or a steered run that is not locked.
 """
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -66,25 +67,26 @@ def main():
     nodes = sorted({n for pr in pairs for n in pr if n != "0"} | {o[2:-1] for o in OUTS})
     # gt_bias moves only from the enable edge: its nodes are saved in the wake runs alone
     wake_nodes = sorted(set(nodes) | {n for pr in bias for n in pr if n != "0"})
-    half = lambda vd: ("{vdd/2-%.6g}" % (vd / 2), "{vdd/2+%.6g}" % (vd / 2))  # noqa: E731
     vdd = float(env("SIGNOFF_VDD"))
     # the Vd of +60 and -60 deg in each range, at vdd/2 common mode
     specs = [(f"{pn}60_{tag}", vdd / 2, r, sign * 60.0)
              for r, tag in ((0, "w"), (1, "f")) for sign, pn in ((1, "p"), (-1, "n"))]
-    found = steer(out, specs)
     jobs = [job(out, "lo_w", 0, 0, 0, nodes), job(out, "hi_w", "{vdd}", "{vdd}", 0, nodes),
             job(out, "lo_f", 0, 0, 1, nodes), job(out, "hi_f", "{vdd}", "{vdd}", 1, nodes),
             job(out, "wake_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, True),
             job(out, "wake_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, True)]
-    for key, r in ((k, rr) for k, _v, rr, _t in specs):
-        jobs.append(job(out, key, *half(found[key][0]), r, nodes))
-    folders = run_many(jobs)
-    for key in sorted(found):
-        vd, ph, _runs, _f = found[key]
-        ph_run = benches.locked_lock(out / key / f"stress_{key}.txt").phase_deg
-        print(f"phase_{key}_deg = {ph_run:.4g}")
-        print(f"vd_{key}_mv = {vd * 1e3:.5g}")
+    # the four searches (one thread each) and the six fixed runs (two at a time) side by side
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        searches = ex.submit(steer, out, specs, 4, nodes)
+        fixed = ex.submit(run_many, jobs, 2)
+        found, folders = searches.result(), fixed.result()
     files = [f / f"stress_{f.name}.txt" for f in folders]
+    for key in sorted(found):
+        vd, ph, runs, last = found[key]
+        print(f"phase_{key}_deg = {ph:.4g}")
+        print(f"vd_{key}_mv = {vd * 1e3:.5g}")
+        print(f"# {key}: {len(runs)} runs, the last ({last.name}) is the stress run")
+        files.append(last / f"stress_{key}.txt")
     wakes = [f for f in files if f.stem.startswith("stress_wake_")]
     [(_n, v_core)], (run_c, a_c, b_c) = benches.stress(out, files=files, pairs=pairs)
     [(_n, v_bias)], (run_b, a_b, b_b) = benches.stress(out, files=wakes, pairs=bias)

@@ -38,7 +38,7 @@ def test_finds_both_edges(f_mid):
         v, fv = found[tgt]
         assert abs(fv - tgt) <= TOL_MHZ
         assert v == pytest.approx(inverse(f, tgt), abs=0.02)
-    assert len(log) <= 5 and all(len(r) <= 2 for r in log)
+    assert len(log) <= 3 and len(log[0]) == 3 and all(len(r) <= 2 for r in log[1:])
     # the lower edge needs the lower common mode (a swapped result would fail here)
     assert found[2400.0][0] < found[2483.5][0]
 

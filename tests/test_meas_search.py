@@ -1,5 +1,5 @@
-"""Edge search on a synthetic pair: phase = asin(Vd / Ve) while |Vd| < Ve,
-unlocked beyond."""
+"""Searches on a synthetic pair: the wide range's reach (sin(phase) = a |Vd| + b while
+|Vd| < edge, unlocked beyond), and the Vd for a given phase."""
 import math
 from collections import namedtuple
 
@@ -7,123 +7,153 @@ import pytest
 
 import test_meas_synth  # noqa: F401  (puts meas/ on sys.path)
 from gt_meas import MeasureError
-from gt_meas.search import find_edge, find_edges_both
+from gt_meas.search import PROBES, TRIES, predict_edge, reach_search
 
 Res = namedtuple("Res", "locked phase_deg amp_min_v")
-VE = 0.040
 
 
 class Pair:
-    """Synthetic simulation.  ve_lock: true edge; ve_phase: the Vd at which
-    the asin phase law would reach 90 deg (equal to ve_lock for a true law)."""
+    """Synthetic pair: sin(phase) = u - bend u^6 with u = a |Vd| + b, up to the lock edge (a run
+    there or beyond is unlocked); amp falls toward the edge. Records each batch of (key, Vd)."""
 
-    def __init__(self, ve_lock=VE, ve_phase=None, amp=lambda x: 0.6, fail_at=None):
-        self.ve_lock, self.ve_phase = ve_lock, ve_phase or ve_lock
-        self.amp, self.fail_at, self.calls = amp, fail_at, []
+    def __init__(self, a=5.7, b=0.037, edge=None, fail_at=None, bend=0.0):
+        self.a, self.b, self.bend = a, b, bend
+        self.edge = edge if edge is not None else 1.03 * (1 - b) / a
+        self.fail_at, self.batches, self.calls = fail_at, [], 0
 
-    def __call__(self, vd):
-        self.calls.append(vd)
-        if self.fail_at is not None and len(self.calls) == self.fail_at:
+    def one(self, vd):
+        self.calls += 1
+        if self.fail_at is not None and self.calls == self.fail_at:
             raise RuntimeError("ngspice: timestep too small")
-        if abs(vd) >= self.ve_lock:
+        if abs(vd) >= self.edge:
             return Res(False, float("nan"), float("nan"))
-        ph = math.degrees(math.asin(min(abs(vd) / self.ve_phase, 1.0)))
-        return Res(True, math.copysign(ph, vd), self.amp(abs(vd) / self.ve_lock))
+        u = self.a * abs(vd) + self.b
+        ph = math.degrees(math.asin(min(u - self.bend * u ** 6, 1.0)))
+        return Res(True, math.copysign(ph, vd), 0.9 - 0.1 * abs(vd) / self.edge)
+
+    def __call__(self, batch):
+        self.batches.append(list(batch))
+        return [self.one(vd) for _k, vd in batch]
 
 
-def vd_at(deg, ve=VE):
-    return ve * math.sin(math.radians(deg))
+KEYS = {("lo", +1): +1, ("lo", -1): -1, ("hi", +1): +1, ("hi", -1): -1}
 
 
-@pytest.mark.parametrize("probe_deg", [15.0, 30.0, 50.0])
-@pytest.mark.parametrize("side", [+1, -1])
-@pytest.mark.parametrize("law", [1.0, 0.8, 1.2])   # prediction exact / 20 % off
-def test_edge_bracketed(probe_deg, side, law):
-    sim = Pair(ve_phase=law * VE)
-    e = find_edge(sim, vd_at(probe_deg), side)
-    assert e.vd_pred == pytest.approx(law * VE)
-    assert e.lo < VE <= e.hi and e.hi - e.lo <= 0.02 * e.vd_pred   # 2 % of the prediction
-    assert all(math.copysign(1, vd) == side for vd in sim.calls)
-    assert len(e.runs) == len(sim.calls) <= 8
-    assert abs(e.reach_deg) == pytest.approx(
-        math.degrees(math.asin(min(e.lo / (law * VE), 1.0))))
-    assert math.copysign(1, e.reach_deg) == side
+def line_edge(a, b):
+    return (1 - b) / a
 
 
-def test_amp_min_at_edge_run():
-    sim = Pair(amp=lambda x: 0.7 - 0.2 * x)           # falls toward the edge
-    e = find_edge(sim, vd_at(30.0))
-    assert e.amp_min_v == pytest.approx(0.7 - 0.2 * e.lo / VE)
-
-
-def test_amp_min_at_probe():
-    sim = Pair(amp=lambda x: 0.5 + 0.2 * x)           # rises toward the edge
-    e = find_edge(sim, vd_at(30.0))
-    assert e.amp_min_v == pytest.approx(0.5 + 0.2 * 0.5)
-
-
-def test_probe_halved_when_unlocked():
+def test_line_through_probes_predicts_the_edge():
     sim = Pair()
-    e = find_edge(sim, 1.2 * VE)                      # first probe beyond the edge
-    assert sim.calls[:2] == [1.2 * VE, 0.6 * VE]
-    assert e.lo < VE <= e.hi
+    found = reach_search(sim, sim, KEYS)
+    for k, r in found.items():
+        assert r.vd_pred == pytest.approx(line_edge(sim.a, sim.b))
+        assert len(r.judged) == 1 and r.best.locked          # the first judged run locks
+        assert r.best.vd == pytest.approx(KEYS[k] * r.vd_pred)
+        assert KEYS[k] * r.best.phase_deg > 80.0
+    assert len(sim.batches) == 2                              # probes, then one judged round
+    assert len(sim.batches[0]) == 2 * len(KEYS) and len(sim.batches[1]) == len(KEYS)
+    assert [abs(vd) for _k, vd in sim.batches[0][:2]] == list(PROBES)
 
 
-def test_probe_never_locks_raises():
-    sim = Pair()
-    with pytest.raises(MeasureError, match="no lock"):
-        find_edge(sim, 20 * VE)                       # 20, 10, 5, 2.5 Ve all unlocked
-    assert len(sim.calls) == 4
+def bent_edge(a=5.7, b=0.037, bend=0.06):
+    """|Vd| where u - bend u^6 reaches 1 (bisection)."""
+    lo, hi = 0.0, 1.3
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if mid - bend * mid ** 6 < 1.0 else (lo, mid)
+    return (lo - b) / a
 
 
-def test_probe_without_slope_raises():
-    with pytest.raises(MeasureError, match="no usable slope"):
-        find_edge(Pair(), vd_at(3.0))
+def test_refined_run_nears_the_edge_of_a_bending_pair():
+    sim = Pair(bend=0.06, edge=bent_edge())
+    found = reach_search(sim, sim, KEYS)
+    assert [len(b) for b in sim.batches] == [8, 4, 4]         # probes, judged, refined
+    for k, r in found.items():
+        judged, refined = r.judged[0], r.refined
+        assert judged.locked and refined.locked and r.best is refined
+        assert abs(judged.vd) < abs(refined.vd) < sim.edge
+        assert KEYS[k] * refined.phase_deg > KEYS[k] * judged.phase_deg
 
 
-@pytest.mark.parametrize("ve_lock", [0.5 * VE, 1.5 * VE])
-def test_prediction_far_off_raises(ve_lock):
-    with pytest.raises(MeasureError, match="edge not inside 0.7-1.3"):
-        find_edge(Pair(ve_lock=ve_lock, ve_phase=VE), vd_at(20.0))
+def test_unlocked_refined_run_keeps_the_judged_one():
+    sim = Pair(bend=0.06, edge=0.5 * (bent_edge() + (1 - 0.037) / 5.7))  # edge between
+    found = reach_search(sim, sim, KEYS)
+    for r in found.values():
+        assert r.refined is not None and not r.refined.locked
+        assert r.best is r.judged[0] and r.best.locked
 
 
-@pytest.mark.parametrize("fail_at", [1, 3])
+def test_judged_runs_back_off_until_locked():
+    sim = Pair(edge=0.9 * line_edge(5.7, 0.037))              # edge inside the prediction
+    found = reach_search(sim, sim, KEYS, refine=False)
+    for r in found.values():
+        assert [x.locked for x in r.judged] == [False, False, True]
+        assert abs(r.best.vd) == pytest.approx(TRIES[2] * r.vd_pred)
+    assert [len(b) for b in sim.batches] == [8, 4, 4, 4]
+
+
+def test_one_side_backs_off_alone():
+    plus, minus = Pair(), Pair(edge=0.97 * line_edge(5.7, 0.037))
+    batches = []
+
+    def sim(batch):
+        batches.append(list(batch))
+        return [(plus if vd > 0 else minus).one(vd) for _k, vd in batch]
+
+    found = reach_search(sim, sim, KEYS, refine=False)
+    assert len(found[("lo", +1)].judged) == 1 and len(found[("lo", -1)].judged) == 2
+    assert [len(b) for b in batches] == [8, 4, 2]
+    assert all(vd < 0 for _k, vd in batches[2])
+
+
+def test_sine_law_when_the_second_probe_does_not_lock():
+    sim = Pair(a=9.0, b=0.0, edge=0.108)                      # 0.12 V is past the edge
+    found = reach_search(sim, sim, KEYS)
+    for r in found.values():
+        assert r.vd_pred == pytest.approx(1 / 9.0)            # 0.06 / sin(phase)
+        assert [x.locked for x in r.judged] == [False, True]  # 0.111 unlocked, 0.106 locks
+
+
+def test_no_locked_probe_raises():
+    sim = Pair(edge=0.05)
+    with pytest.raises(MeasureError, match="first probe"):
+        reach_search(sim, sim, KEYS)
+
+
+def test_probe_of_the_wrong_sign_raises():
+    def sim(batch):
+        return [Res(True, -30.0 if vd > 0 else 30.0, 0.8) for _k, vd in batch]
+    with pytest.raises(MeasureError, match="wrong sign"):
+        reach_search(sim, sim, KEYS)
+
+
+def test_probes_that_do_not_rise_raise():
+    def sim(batch):
+        return [Res(True, 30.0 * (1 if vd > 0 else -1), 0.8) for _k, vd in batch]
+    with pytest.raises(MeasureError, match="do not rise"):
+        reach_search(sim, sim, KEYS)
+
+
+def test_no_judged_lock_raises():
+    probe = Pair()
+    judge = Pair(edge=0.01)
+    with pytest.raises(MeasureError, match="no judged run locked"):
+        reach_search(probe, judge, KEYS)
+    assert len(judge.batches) == len(TRIES)
+
+
+@pytest.mark.parametrize("fail_at", [1, 10])
 def test_failed_run_propagates(fail_at):
+    sim = Pair(fail_at=fail_at)
     with pytest.raises(RuntimeError, match="timestep"):
-        find_edge(Pair(fail_at=fail_at), vd_at(30.0))
+        reach_search(sim, sim, KEYS)
 
 
-class Asym:
-    """Edge at +VE on the plus side, at -VE/1.5 on the minus side."""
-
-    def __init__(self):
-        self.plus, self.minus = Pair(VE), Pair(VE / 1.5)
-        self.batches = []
-
-    def __call__(self, vds):
-        self.batches.append(list(vds))
-        return [(self.plus if vd > 0 else self.minus)(vd) for vd in vds]
-
-
-def test_both_sides_interleaved():
-    sim = Asym()
-    ep, en = find_edges_both(sim, 0.8 * VE)           # minus probe must halve once
-    single_p = find_edge(Pair(VE), 0.8 * VE, +1)
-    single_n = find_edge(Pair(VE / 1.5), 0.8 * VE, -1)
-    assert (ep.lo, ep.hi, len(ep.runs)) == (single_p.lo, single_p.hi, len(single_p.runs))
-    assert (en.lo, en.hi, len(en.runs)) == (single_n.lo, single_n.hi, len(single_n.runs))
-    assert ep.lo < VE <= ep.hi and en.lo < VE / 1.5 <= en.hi
-    n_both = min(len(ep.runs), len(en.runs))
-    assert all(len(b) == 2 and b[0] > 0 > b[1] for b in sim.batches[:n_both])
-    assert all(len(b) == 1 and b[0] < 0 for b in sim.batches[n_both:])
-    assert len(sim.batches) == max(len(ep.runs), len(en.runs))
-
-
-def test_both_sides_failure_propagates():
-    sim = Asym()
-    sim.minus.fail_at = 2
-    with pytest.raises(RuntimeError):
-        find_edges_both(sim, 0.8 * VE)
+def test_predict_edge_needs_a_locked_first_probe():
+    from gt_meas.search import Run
+    with pytest.raises(MeasureError, match="first probe"):
+        predict_edge([Run(0.06, False, float("nan"), float("nan"))], +1)
 
 
 # --- vd_for_phase: the Vd that steers the pair to a given phase --------------------------------

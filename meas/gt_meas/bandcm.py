@@ -5,10 +5,12 @@ The wide and startup benches steer the phase at the common modes where the locke
 corners). The simulation is passed in: run_f([vcm, ...]) -> [f_mhz, ...] runs the pair at Vd = 0
 at each common mode (two at a time) and raises on any failure or an unlocked pair.
 
-Search, both edges together: round 1 runs vdd/2 - 0.25 vdd and vdd/2 + 0.25 vdd; every later
-round puts each edge at the secant of the two runs nearest its target, clipped to 0..vdd, until
-each edge's frequency is within TOL_MHZ of its target (at most MAX_ROUNDS rounds, else it
-raises). A target outside f(0)..f(vdd) cannot be met and raises too.
+Search, both edges together: round 1 runs 0.25, 0.5 and 0.75 vdd; every later round puts each
+edge where the parabola through the three runs nearest its target (vcm as a function of f) meets
+the target, clipped to 0..vdd, until each edge's frequency is within TOL_MHZ of its target (at
+most MAX_ROUNDS rounds, else it raises). The varactors' tuning curve is smooth, so the second
+round usually lands within TOL_MHZ (5 runs, 2 rounds). A target outside f(0)..f(vdd) cannot be
+met and raises too.
 """
 from .wave import MeasureError
 
@@ -18,17 +20,26 @@ MAX_ROUNDS = 5
 
 
 def _next(points, target, vdd):
-    """Secant through the two runs nearest `target` in frequency; clipped to 0..vdd."""
-    (v1, f1), (v2, f2) = sorted(points, key=lambda p: abs(p[1] - target))[:2]
-    if f1 == f2:
-        raise MeasureError("tuning curve flat between two runs: no slope for the secant")
-    v = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    """vcm for `target`: the parabola through the three runs nearest it in frequency (v as a
+    function of f; Lagrange form), clipped to 0..vdd."""
+    pts = sorted(points, key=lambda p: abs(p[1] - target))[:3]
+    fs = [f for _v, f in pts]
+    if len(set(fs)) < len(fs):
+        raise MeasureError("tuning curve flat between two runs: no slope")
+    v = 0.0
+    for i, (vi, fi) in enumerate(pts):
+        w = 1.0
+        for j, (_vj, fj) in enumerate(pts):
+            if j != i:
+                w *= (target - fj) / (fi - fj)
+        v += w * vi
     return min(max(v, 0.0), vdd)
 
 
 def find_band_cms(run_f, vdd, targets=BAND_MHZ):
     """Returns ({target: (vcm, f_mhz)}, [(vcm, f_mhz) of every run])."""
-    points = list(zip((0.25 * vdd, 0.75 * vdd), run_f([0.25 * vdd, 0.75 * vdd])))
+    first = [0.25 * vdd, 0.5 * vdd, 0.75 * vdd]
+    points = list(zip(first, run_f(first)))
     done = {}
     for _ in range(MAX_ROUNDS):
         for tgt in targets:

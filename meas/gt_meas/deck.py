@@ -166,7 +166,8 @@ def band_cms(out):
             p = {"vt1": f"{v:.6g}", "vt2": f"{v:.6g}", "rng": 0}
             jobs.append((Path(out) / f"cm_{count[0]:02d}",
                          pair_deck(f"common mode {v:.4f} V", p, FREQ_BODY), ["freq.txt"]))
-        fs = [benches.locked_lock(f / "freq.txt").freq1_hz * 1e-6 for f in run_many(jobs)]
+        fs = [benches.locked_lock(f / "freq.txt").freq1_hz * 1e-6
+              for f in run_many(jobs, parallel=3)]
         for v, fm in zip(vcms, fs):
             print(f"# common mode {v:.4f} V: {fm:.1f} MHz", flush=True)
         return fs
@@ -195,11 +196,24 @@ STEER_BODY = FREQ_BODY.replace("tran 5p 150n 80n 5p", "tran 5p 200n 130n 5p")
 STEER_VD0 = {0: 0.06, 1: 0.15}    # first run of a search, per range (about 25 deg at tt)
 
 
-def steer(out, specs, parallel=2):
+def steer_body(tag, nodes):
+    """STEER_BODY; with `nodes`, the run also writes their waveforms from t = 0 to
+    stress_TAG.txt, so that the search's last run serves as the stress bench's run there."""
+    if not nodes:
+        return STEER_BODY
+    cols = " ".join(f"v({n})" for n in nodes)
+    extra = [n for n in nodes if n not in ("out1p", "out1n", "out2p", "out2n")]
+    return (STEER_BODY.replace("save out1p out1n out2p out2n",
+                               "save out1p out1n out2p out2n " + " ".join(extra))
+            .replace("tran 5p 200n 130n 5p", "tran 5p 200n 0 5p")
+            .replace(".endc", f"option numdgt=6\nwrdata stress_{tag}.txt {cols}\n.endc"))
+
+
+def steer(out, specs, parallel=2, nodes=None):
     """For each (tag, vcm, rng, target_deg): the Vd that steers the pair, enabled from the start,
     to target_deg within 1 deg (gt_meas.search.vd_for_phase), with 200-ns runs in
-    out/TAG_NN; the searches run `parallel` at a time. Returns {tag: (vd, phase_deg, runs,
-    folder of the last run)}."""
+    out/TAG_NN; the searches run `parallel` at a time. With `nodes`, every run also writes
+    those nodes (steer_body). Returns {tag: (vd, phase_deg, runs, folder of the last run)}."""
     from . import benches
     from .search import vd_for_phase
 
@@ -207,14 +221,16 @@ def steer(out, specs, parallel=2):
         tag, vcm, rng, target = spec
         n = [0]
         last = [None]
+        body = steer_body(tag, nodes)
+        products = ["freq.txt"] + ([f"stress_{tag}.txt"] if nodes else [])
 
         def run(vd):
             n[0] += 1
             p = {"vd": f"{vd:.6g}", "vt1": f"{{{vcm:.6g}-vd/2}}", "vt2": f"{{{vcm:.6g}+vd/2}}",
                  "rng": rng}
             (f,) = run_many([(Path(out) / f"{tag}_{n[0]:02d}",
-                              pair_deck(f"steer {tag}: Vd = {vd:+.6g} V", p, STEER_BODY),
-                              ["freq.txt"])], parallel=1)
+                              pair_deck(f"steer {tag}: Vd = {vd:+.6g} V", p, body),
+                              products)], parallel=1)
             last[0] = f
             return benches.lock_of(f / "freq.txt")
 

@@ -1,26 +1,33 @@
-"""Edge search of the wide bench: the largest |Vd| that still locks, per side.
+"""Searches of the command benches: the wide range's reach, and the Vd for a given phase.
 
-The simulation is passed in: run(vd) -> result with .locked, .phase_deg and
-.amp_min_v.  A failed simulation raises; the exception propagates and is
-never counted as "unlocked".
-
-Per side s = +1 / -1:
-  probe    run s*vd0; if unlocked halve vd0 (at most 3 times); a locked probe
-           with |phase| < 5 deg has no usable slope.  Since sin(phase) is
-           linear in Vd, the edge is predicted at Vd_e = vd0 / sin|phase|.
-  bisect   lo = 0.7 Vd_e, hi = 1.3 Vd_e (untested); mid locked -> lo = mid,
-           else hi = mid; until hi - lo <= 0.02 Vd_e.  An end never run is
-           run last: lo must lock, hi must not.
+Reach (wide bench, reach_search). The simulations are passed in and run many at a time:
+probe_many([(key, vd), ...]) and judge_many([(key, vd), ...]) -> results with .locked,
+.phase_deg and .amp_min_v, in order; a failed simulation raises, and is never counted as
+"unlocked".
+For each key (a band edge and a side s = +1 / -1):
+  probes   s*0.06 V and s*0.12 V (about 20 and 45 deg at every corner), all keys in one batch.
+           The locked-state equation makes sin(phase) nearly linear in Vd, so the line through
+           the two probes in sin(phase) predicts the edge where it reaches 1 (with one locked
+           probe, the sine law through it). On the pair the line undershoots the edge by a few
+           per cent: sin(phase) bends below it only close to the edge.
+  judged   a run at s*f*Vd_e for f = 1.0, then 0.95, 0.85, 0.7 while it does not lock; all keys'
+           runs of a round in one batch.
+  refined  one more run per key, where the line through the last probe and the locked judged
+           run reaches sin(phase) = 1 (nearer the edge, since sin(phase) bends there); it counts
+           only if it locks.
+The key's reach is the phase of its last locked judged or refined run: a lower bound of the true
+reach, never an extrapolation.
+A key with no locked probe, a probe phase under 5 deg or of the wrong sign, probes whose phase
+does not rise with |Vd|, or no locked judged run raises MeasureError.
 """
 import math
 from dataclasses import dataclass, field
 
 from .wave import MeasureError
 
-MAX_HALVINGS = 3
+PROBES = (0.06, 0.12)
+TRIES = (1.0, 0.95, 0.85, 0.7)
 MIN_PROBE_DEG = 5.0
-BRACKET = (0.7, 1.3)
-RESOLUTION = 0.02
 
 
 @dataclass
@@ -32,92 +39,95 @@ class Run:
 
 
 @dataclass
-class Edge:
+class Reach:
     side: int          # +1 or -1
-    lo: float          # |Vd| last seen locked
-    hi: float          # |Vd| first seen unlocked
     vd_pred: float     # predicted |Vd| of the edge
-    reach_deg: float   # phase of the locked run at the largest |Vd|
-    amp_min_v: float   # min amp_min_v over all locked runs of the side
-    runs: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+    judged: list = field(default_factory=list)    # judged runs, then the refined run if locked
+    refined: Run = None                             # the refined run, locked or not
+
+    @property
+    def best(self):
+        """The last locked run: the refined run if it locked, else the locked judged run."""
+        return self.judged[-1]
 
 
-def _steps(side, vd0):
-    """Generator: yields the signed Vd to simulate, is sent the result,
-    returns an Edge."""
-    runs = []
+def _run(vd, res):
+    r = Run(vd, bool(res.locked), float(res.phase_deg), float(res.amp_min_v))
+    if r.locked and not (math.isfinite(r.phase_deg) and math.isfinite(r.amp_v)):
+        raise MeasureError(f"Vd = {vd:+.6g} V: locked run without phase/amplitude")
+    return r
 
-    def sim(vd):
-        res = yield side * vd
-        r = Run(side * vd, bool(res.locked), res.phase_deg, res.amp_min_v)
-        if r.locked and not (math.isfinite(r.phase_deg) and math.isfinite(r.amp_v)):
-            raise MeasureError(f"Vd = {r.vd:+.6g} V: locked run without phase/amplitude")
-        runs.append(r)
-        return r
 
-    probe = abs(vd0)
-    for _ in range(MAX_HALVINGS + 1):
-        r = yield from sim(probe)
-        if r.locked:
+def predict_edge(probes, side):
+    """|Vd| where sin(phase) reaches 1: the line through the locked probes (the sine law
+    through one). probes: [Run] in rising |Vd|."""
+    pts = []
+    for r in probes:
+        if not r.locked:
             break
-        probe /= 2.0
-    else:
-        raise MeasureError(f"side {side:+d}: no lock down to |Vd| = {2 * probe:.4g} V")
-    if abs(r.phase_deg) < MIN_PROBE_DEG:
-        raise MeasureError(f"side {side:+d}: probe phase {r.phase_deg:.2f} deg "
-                           f"< {MIN_PROBE_DEG} deg, no usable slope")
-    vd_e = probe / math.sin(math.radians(abs(r.phase_deg)))
-    lo, hi = BRACKET[0] * vd_e, BRACKET[1] * vd_e
-    lo_run = hi_run = False
-    while hi - lo > RESOLUTION * vd_e:
-        mid = 0.5 * (lo + hi)
-        r = yield from sim(mid)
-        if r.locked:
-            lo, lo_run = mid, True
-        else:
-            hi, hi_run = mid, True
-    if not lo_run and not (yield from sim(lo)).locked:
-        raise MeasureError("edge not inside 0.7-1.3 of the prediction")
-    if not hi_run and (yield from sim(hi)).locked:
-        raise MeasureError("edge not inside 0.7-1.3 of the prediction")
-    locked = [x for x in runs if x.locked]
-    near = max(locked, key=lambda x: abs(x.vd))
-    return Edge(side, lo, hi, vd_e, near.phase_deg,
-                min(x.amp_v for x in locked), runs)
+        if side * r.phase_deg < MIN_PROBE_DEG:
+            raise MeasureError(f"probe Vd = {r.vd:+.4g} V: phase {r.phase_deg:+.2f} deg, "
+                               f"under {MIN_PROBE_DEG} deg or of the wrong sign")
+        pts.append((abs(r.vd), math.sin(math.radians(side * r.phase_deg))))
+    if not pts:
+        raise MeasureError(f"side {side:+d}: the first probe (Vd = {probes[0].vd:+.4g} V) "
+                           f"does not lock")
+    if len(pts) == 1:
+        v1, s1 = pts[0]
+        return v1 / s1
+    (v1, s1), (v2, s2) = pts[:2]
+    if s2 <= s1:
+        raise MeasureError(f"side {side:+d}: probe phases do not rise with |Vd|")
+    return v1 + (1.0 - s1) * (v2 - v1) / (s2 - s1)
 
 
-def find_edge(run, vd0, side=+1):
-    """One side, one simulation at a time."""
-    gen = _steps(side, vd0)
-    vd = next(gen)
-    while True:
-        try:
-            vd = gen.send(run(vd))
-        except StopIteration as stop:
-            return stop.value
-
-
-def find_edges_both(run_pair, vd0):
-    """Both sides interleaved step by step: run_pair([vd_a, vd_b]) runs the
-    next simulation of each active side in parallel and returns their
-    results in order (a list of one once a side has finished).
-    Returns (edge_plus, edge_minus)."""
-    gens = {+1: _steps(+1, vd0), -1: _steps(-1, vd0)}
-    pending = {s: next(g) for s, g in gens.items()}
-    done = {}
-    while pending:
-        sides = list(pending)
-        results = list(run_pair([pending[s] for s in sides]))
-        if len(results) != len(sides):
-            raise MeasureError(f"run_pair returned {len(results)} results "
-                               f"for {len(sides)} runs")
-        for s, res in zip(sides, results):
-            try:
-                pending[s] = gens[s].send(res)
-            except StopIteration as stop:
-                done[s] = stop.value
-                del pending[s]
-    return done[+1], done[-1]
+def reach_search(probe_many, judge_many, keys, probes=PROBES, tries=TRIES, refine=True):
+    """keys: {key: side}. Returns {key: Reach}."""
+    order = list(keys)
+    batch = [(k, keys[k] * v) for k in order for v in probes]
+    res = list(probe_many(batch))
+    vds = [vd for _k, vd in batch]
+    if len(res) != len(vds):
+        raise MeasureError(f"probe_many returned {len(res)} results for {len(vds)} runs")
+    out = {}
+    for i, k in enumerate(order):
+        n = len(probes)
+        runs = [_run(vd, r) for vd, r in zip(vds[i * n:(i + 1) * n], res[i * n:(i + 1) * n])]
+        out[k] = Reach(keys[k], predict_edge(runs, keys[k]), runs)
+    todo = list(order)
+    for f in tries:
+        if not todo:
+            break
+        batch = [(k, keys[k] * f * out[k].vd_pred) for k in todo]
+        res = list(judge_many(batch))
+        if len(res) != len(batch):
+            raise MeasureError(f"judge_many returned {len(res)} results for {len(batch)} runs")
+        for (k, vd), r in zip(batch, res):
+            out[k].judged.append(_run(vd, r))
+            if out[k].judged[-1].locked:
+                todo.remove(k)
+    if todo:
+        raise MeasureError(f"no judged run locked down to {tries[-1]} of the predicted edge: "
+                           f"{', '.join(str(k) for k in todo)}")
+    if refine:
+        batch = []
+        for k in order:
+            p, j = [r for r in out[k].probes if r.locked][-1], out[k].judged[-1]
+            s1, s2 = (math.sin(math.radians(keys[k] * r.phase_deg)) for r in (p, j))
+            if s2 > s1 and abs(j.vd) > abs(p.vd):
+                v = abs(j.vd) + (1.0 - s2) * (abs(j.vd) - abs(p.vd)) / (s2 - s1)
+                if v > abs(j.vd):
+                    batch.append((k, keys[k] * v))
+        res = list(judge_many(batch)) if batch else []
+        if len(res) != len(batch):
+            raise MeasureError(f"judge_many returned {len(res)} results for {len(batch)} runs")
+        for (k, vd), r in zip(batch, res):
+            run = _run(vd, r)
+            out[k].refined = run
+            if run.locked:
+                out[k].judged.append(run)
+    return out
 
 
 PHASE_TOL_DEG = 1.0
