@@ -133,10 +133,30 @@ XSHB hb enbd vbb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * then rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); L = 0.25 pfets
 * range buffered twice, strong (~50 ohm): the NOR inputs take the channel charge of XNI1/XNO1
 * while their drains swing at the release (the 1 kOhm pin took it 0.2 mV past the rail)
+* pin decap: rb's 5 GHz ripple reached the pin through XRBP/XRBN's gates (8 uV past the rail)
+XCRG range vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XRBP rb range vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRBN rb range vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XBBP rbb rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XBBN rbb rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* rb, rbb held inside the rails: the NOR gates' 5 GHz ripple (~90 uV through XNI1/XNO1's
+* channels, ff_hot) took the node on a rail past it. 5 uA sourced into whichever is low and sunk
+* from whichever is high, steered by diodes: ~0.5 mV (low) and ~1.5 mV (high) inside the rails,
+* nothing in power-down. The off diode shields the node from the mirrors' gate edges
+* (a source and a sink on each node, cascoded: the idle one's channel kicked it 0.18 mV past vdd)
+XRSO so p1f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDSA rb rb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDSB rbb rbb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink on vbn (1/1080 of the tails): it lives as long as the tails, and so the ripple, do
+XRSK sk vbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDKA rb rb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDKB rbb rbb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate filters, 186 k and ~60 fF (tau ~12 ns): the offsets outlast the ripple at disable, the
+* source is up before the sink at enable, and the tails' RF stays off the sink
+XRPF p1g p1f vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCPF p1f vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRNF vbn vbf vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCNF vbf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * rangei = range and not enbd = nor(rb, enbd). XNI2 small (W=2: a slow charge of the core's 1 pF,
 * so ni1 barely sags into rb) and XNI1 wide: XNI2's gate charge at
 * the disable edge lifted ni1 past vdd through XNI1 (W=8/8). XNI4 W=0.5: slow fall of rangei

@@ -20,10 +20,13 @@ XRWP ap bp vss sky130_fd_pr__res_high_po w=2.85 l=6.64
 XRWN an bn vss sky130_fd_pr__res_high_po w=2.85 l=6.64
 
 * --- fine path, p side: ap - Rf/2 - Cs - [xp] - TG - [yp] - Cs - Rf/2 - bp
-* Rf/2 = 107 Ohm (w = 5.73 um, l = 0.7, the rule's least; most of it head resistance): fine
-* ratio 0.42 at ss_cold on the schematic, where the switch is weakest
-XRFP1 ap  rp1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-XRFP2 bp  rp2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+* Rf/2 = 54 Ohm: two units (w = 5.73 um, l = 0.7, the rule's least; mostly head resistance) in
+* parallel. With the switch's own terminal capacitance, Rf/2 is most of the branch's loss at
+* ss_cold: one unit (107 Ohm) gave a fine ratio of 0.50 there on the extracted core, two 0.41
+XRFP1a ap rp1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFP1b ap rp1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFP2a bp rp2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFP2b bp rp2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
 * Cs = 2 pF (two 22.35 um units: Magic draws at most 30 um): 33 Ohm at 2.44 GHz, so the branch
 * stays mostly resistive (coupling angle about 8 deg). Top plates to the resistors, bottom plates
 * to the TG, both sides alike.
@@ -42,8 +45,10 @@ XRBPX xp vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRBPY yp vbs vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * --- fine path, n side: the same
-XRFN1 an  rn1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-XRFN2 bn  rn2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFN1a an rn1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFN1b an rn1 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFN2a bn rn2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+XRFN2b bn rn2 vss sky130_fd_pr__res_high_po w=5.73 l=0.7
 XCSN1a rn1 xn sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCSN1b rn1 xn sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 XCSN2a rn2 yn sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35

@@ -1,7 +1,7 @@
 # gt_coupler layout
 # Magic script: defines gt_coupler_draw, run from layout/gt_core.tcl in build/layout.
 # Floor plan (x mirror-symmetric about XC; the n path is the p path mirrored about y):
-#   ap | Rf/2 | Cs (2 units) | TG with bias and gate resistors | Cs | Rf/2 | bp    at y = YP
+#   ap | Rf/2 | Cs (2 units) | TG with its bias resistors      | Cs | Rf/2 | bp    at y = YP
 #   Rw block (dummy, Rw p, Rw n, dummy) in the middle band                 at y = (YP+YN)/2
 #   an | ... the same, upside down ...                               | bn    at y = YN
 #   gate-drive decaps and the bottom ports below the n path.
@@ -10,6 +10,8 @@
 # --- devices (sizes as in design/gt_coupler.spice)
 set gtc(rw_l)   6.64    ;# Rw, res_high_po w=2.85
 set gtc(rf_l)   0.7     ;# Rf/2, res_high_po w=5.73
+set gtc(rf_nx)  2       ;# Rf/2: units in parallel, one ring
+set gtc(rf_py)  6.21    ;# their pitch (w + 0.48)
 set gtc(rb_l)   10      ;# bias resistor, res_high_po w=0.35
 set gtc(rg_l)   20      ;# sets where the gate risers meet their m2 jogs
 set gtc(cs_w)   22.35   ;# Cs: two MIM units, stacked
@@ -169,11 +171,13 @@ proc gtc_path {y0 s a b r1 r2 x y} {
     # Rf/2 (horizontal): outer pad to the tank port (m5), inner pad to the Cs top plate (m4)
     foreach {sx rn nm} [list -1 $r1 X${a}f 1 $r2 X${b}f] {
         set rx [expr {$xc + $sx*$gtc(rf_dx)}]
-        set bb [gtc_place sky130_fd_pr__res_high_po_5p73 $nm [list l $gtc(rf_l) viagl 100 viagr 100] $rx $y0 {{rotate 90}}]
+        set bb [gtc_place sky130_fd_pr__res_high_po_5p73 $nm [list l $gtc(rf_l) nx $gtc(rf_nx) viagl 100 viagr 100] $rx $y0 {{rotate 90}}]
         set ho [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0 - 0.89}]
         set hi [expr {$ho - 2.045}]
-        gtc_stack [expr {$rx + $sx*$ho}] [expr {$y0-2.845}] [expr {$rx + $sx*$hi}] [expr {$y0+2.845}] 1 5
-        gtc_stack [expr {$rx - $sx*$hi}] [expr {$y0-2.845}] [expr {$rx - $sx*$ho}] [expr {$y0+2.845}] 1 4
+        # pads across every unit's contacts: the units in parallel
+        set hp [expr {2.845 + ($gtc(rf_nx) - 1) * $gtc(rf_py) / 2.0}]
+        gtc_stack [expr {$rx + $sx*$ho}] [expr {$y0-$hp}] [expr {$rx + $sx*$hi}] [expr {$y0+$hp}] 1 5
+        gtc_stack [expr {$rx - $sx*$hi}] [expr {$y0-$hp}] [expr {$rx - $sx*$ho}] [expr {$y0+$hp}] 1 4
         gtc_rect metal5 [expr {$xc + $sx*$xc}] [expr {$y0-3}] [expr {$rx + $sx*$hi}] [expr {$y0+3}]
         set cx [expr {$xc + $sx*$gtc(cs_dx)}]
         gtc_label $rn metal4 [expr {$rx - $sx*$hi}] [expr {$y0-2.845}] \
@@ -184,7 +188,7 @@ proc gtc_path {y0 s a b r1 r2 x y} {
     gtc_rect metal1 [expr {$xc - $gtc(rf_dx) - 0.3}] [expr {$yt-0.15}] [expr {$xc + $gtc(rf_dx) + 0.3}] [expr {$yt+0.15}]
     foreach sx {-1 1} {
         set rx [expr {$xc + $sx*$gtc(rf_dx)}]
-        gtc_rect metal1 [expr {$rx-0.3}] $yt [expr {$rx+0.3}] [expr {$y0 - $s*3.43}]
+        gtc_rect metal1 [expr {$rx-0.3}] $yt [expr {$rx+0.3}] [expr {$y0 - $s*(3.43 + ($gtc(rf_nx) - 1) * $gtc(rf_py) / 2.0)}]
     }
     gtc_drop [gtc_spx vss] $yt
     # Cs: two stacked units each side, bottom-plate contact facing the switch

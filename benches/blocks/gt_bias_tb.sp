@@ -181,6 +181,12 @@ set dv = ( $dv xrbp   xdut.rb    vss        vdd )
 set dv = ( $dv xrbn   xdut.rb    vss        vss )
 set dv = ( $dv xbbp   xdut.rbb   xdut.rb    vdd )
 set dv = ( $dv xbbn   xdut.rbb   xdut.rb    vss )
+set dv = ( $dv xrso   xdut.so    xdut.p1f   vdd )
+set dv = ( $dv xdsa   xdut.rb    xdut.rb    xdut.so )
+set dv = ( $dv xdsb   xdut.rbb   xdut.rbb   xdut.so )
+set dv = ( $dv xrsk   xdut.sk    xdut.vbf   vss )
+set dv = ( $dv xdka   xdut.rb    xdut.rb    xdut.sk )
+set dv = ( $dv xdkb   xdut.rbb   xdut.rbb   xdut.sk )
 set dv = ( $dv xni1   xdut.ni1   xdut.rb    vdd )
 set dv = ( $dv xni2   rangei     xdut.enbd  xdut.ni1 )
 set dv = ( $dv xni3   rangei     xdut.rb    vss )
