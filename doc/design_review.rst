@@ -50,9 +50,12 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - Blind bisection of the wide bench leaves 12-18 % of the lock range unresolved and can
        report 55-58 deg for a pair that locks to 88 deg.
      - high
-     - One run near 30 deg predicts the edge; bisection inside 0.7-1.3 of it to a 2 % bracket;
-       an edge outside the bracket, or a failed measurement, ends the bench non-zero.
-     - bench wide (prints its brackets); tests/test_meas_search.py
+     - First build: one run near 30 deg predicted the edge, then bisection to a 2 % bracket.
+       Second build (R14): two probes predict the edge from the line of sin(phase) against Vd,
+       and one judged run there (backing off while unlocked) gives the reach, a lower bound a
+       few degrees short of the edge (74-79 deg at tt, where bisection had found up to 88 deg);
+       no locked judged run, or a failed measurement, ends the bench non-zero.
+     - bench wide (prints every run and the predicted edges); tests/test_meas_search.py
    * - R6
      - Tuning: a single varactor segment turns over in 0.4 V, so Kvco at vdd/2 is 440-510
        MHz/V and a fixed Vd lands at different phases per corner.
@@ -64,8 +67,9 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
    * - R7
      - CPU budget priced from a schematic run only.
      - medium
-     - 150-ns runs wherever the phase settles; 400 ns only for wide and startup; two ngspice at
-       a time in the command benches; CI prints each configuration's wall time.
+     - 150-ns runs wherever the phase settles; 400 ns only for wide and startup; two to four
+       ngspice at a time in the command benches; CI prints each configuration's wall time (see
+       R14 for the extracted core).
      - the landing's CI time
    * - R8
      - Start-up measured at one tuning and one seed understates the worst phase capture.
@@ -134,7 +138,8 @@ the schematic. The build that followed (this one) answers each case as below.
        decode in gt_bias, gates at vss in power-down and through the hold-off; p1 held one Vth
        below vdd; the stress bench adds two runs from the enable edge and every gt_bias MOSFET.
      - own rows device_voltage (core, buffers) and bias_device_voltage (gt_bias), every corner,
-       from the enable edge; the latter is open (signoff/pending)
+       from the enable edge; for the latter, the range decode also holds a 5 uA standing offset
+       from each rail (failures note 29)
    * - R12
      - Phase noise set by the bias nets (about -102 dBc/Hz at 1 MHz by hand, against the stretch
        row's -112).
@@ -153,7 +158,12 @@ the schematic. The build that followed (this one) answers each case as below.
      - CI time: about 89 transient runs a corner and the faults; extracted runs are slower.
      - medium
      - Magic's one-MOSFET-a-finger extraction merged into one instance a device (layout/merge.py:
-       a 150-ns run 630 s -> 41 s); the startup bench's three seeds cut to one (they settled within
-       2 ns of each other at tt).
+       a 150-ns run 630 s -> 41 s; one extracted 400-ns run alone at tt: 78 s); the startup
+       bench's three seeds cut to one (they settled within 2 ns of each other at tt); the wide
+       bench's bisection replaced by two probes and one judged run (about 28 runs a corner -> 17,
+       four of them 400 ns); band-edge common modes from a parabola (6 -> 5 runs of 100 ns, not
+       150); the stress bench's steered runs are its searches' last runs, at +60 deg only (-60 is
+       the mirror image); one fine start-up run a corner, not two; offset at a 10-ps step. Eight
+       ngspice at once do only 1.3 times the work of four on this machine (a measured batch).
      - .ci/run prints each configuration's wall time; the closing note records the clean-clone
        CI time

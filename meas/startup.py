@@ -2,17 +2,19 @@
 """startup: command bench of grip-tandem's wake-up (design review R8).
 
 0. The common modes of the tuning pins that put the locked pair at the band's edges, 2400 and
-   2483.5 MHz, are found with 150-ns runs (gt_meas.bandcm; second review case 1). Every later
+   2483.5 MHz, are found with 100-ns runs (gt_meas.bandcm; second review case 1). Every later
    step runs at both.
 1. At each common mode, the Vd that steers the pair (enabled from the start, wide range) to
    60 deg within 1 deg: 200-ns runs, sine law then secant (gt_meas.search.vd_for_phase).
    -60 deg uses the same |Vd| (the network is symmetric); its start-up runs' final phases are
    printed.
 2. Start-up runs from the enable edge (en rises 0.1-0.2 ns through the pin's 1 kOhm; t_enable is
-   its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) and
-   at Vd = 0 in the fine range, 400 ns each, with one fixed trrandom seed: three seeds settled
-   within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning node's
-   recovery, not the start phase, sets the time (design review R14).
+   its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) at
+   both common modes and at Vd = 0 in the fine range at the lower one (at both, the two fine runs
+   settled within 2.2 ns of each other at every corner, never the worst, in the clean-clone CI of
+   8149343 and a whole run of commit 21029c0), 400 ns each, with one fixed trrandom seed: three
+   seeds settled within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning
+   node's recovery, not the start phase, sets the time (design review R14).
    Each tank also carries a trrandom current: gaussian, a new value every 50 ps, sigma = 0.74 uA,
    the thermal noise of the tank's Rp,diff (about 300 Ohm) over the 10 GHz bandwidth of that step,
    sqrt(4 k T / Rp * 1 / (2 * 50 ps)) at 300 K (sized from Rp, not from a .noise run). It keeps a
@@ -72,8 +74,9 @@ def main():
         refs_of[f"{name}_fine_0"] = (None, None, 0.0)   # Vd = 0: zero by symmetry
         print(f"vd60_{name}_mv = {vd60 * 1e3:.5g}")
         print(f"# {name}: {len(runs)} runs to find Vd(60 deg): phase {ph:.2f} deg")
-        cases += [(f"{name}_wide_p60", vcm, vd60, 0), (f"{name}_wide_n60", vcm, -vd60, 0),
-                  (f"{name}_fine_0", vcm, 0.0, 1)]
+        cases += [(f"{name}_wide_p60", vcm, vd60, 0), (f"{name}_wide_n60", vcm, -vd60, 0)]
+        if name == "lo":
+            cases.append((f"{name}_fine_0", vcm, 0.0, 1))
     jobs = []
     for name, vcm, vd, rng in cases:
         if not (0.0 <= vcm - abs(vd) / 2 and vcm + abs(vd) / 2 <= float(env("SIGNOFF_VDD"))):
@@ -84,7 +87,7 @@ def main():
                  "rng": rng}
             body = START_BODY % (seed, f"startup_{tag}.txt", OUTS)
             jobs.append((out / tag, pair_deck(f"startup {tag}", p, body), [f"startup_{tag}.txt"]))
-    folders = run_many(jobs, parallel=3)
+    folders = run_many(jobs, parallel=5)
     files = [fo / f"startup_{fo.name}.txt" for fo in folders]
     refs = {str(fi): refs_of[fi.parent.name.rsplit("_s", 1)[0]] for fi in files}
     worst, per = benches.settle(files, T_ENABLE, refs)

@@ -3,9 +3,12 @@
 
 Runs, enabled from the start with the 1 mV tank imbalance (150 ns, or 200 ns steered):
   - Vd = 0 with both tuning pins at 0 V and both at vdd, in the wide range and in the fine range;
-  - the phase steered to +60 and -60 deg in each range, at vdd/2 common mode: the Vd of each is
-    found with 200-ns runs (sine law, then secant: gt_meas.search.vd_for_phase) that save the
-    stress nodes, and the search's last run, within 1 deg of the target, is the stress run.
+  - the phase steered to +60 deg in each range, at vdd/2 common mode: the Vd of each is found
+    with 200-ns runs (sine law, then secant: gt_meas.search.vd_for_phase) that save the stress
+    nodes, and the search's last run, within 1 deg of the target, is the stress run. -60 deg is
+    its mirror image (the cores swap roles, and every pair of both cores is listed), so it is not
+    run: a whole run of commit 21029c0 ran both at every corner, and each -60 run's worst pair
+    was the +60 run's device in the other core, within 3.5 mV (at most 1.566 V, ff_hot).
 and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide and fine, 200 ns,
 with the start-up bench's edge, imbalance and tank noise.
 Prints vox_max_v, the largest |v(a) - v(b)| over the terminal pairs of benches/stress_pairs.txt
@@ -68,16 +71,15 @@ def main():
     # gt_bias moves only from the enable edge: its nodes are saved in the wake runs alone
     wake_nodes = sorted(set(nodes) | {n for pr in bias for n in pr if n != "0"})
     vdd = float(env("SIGNOFF_VDD"))
-    # the Vd of +60 and -60 deg in each range, at vdd/2 common mode
-    specs = [(f"{pn}60_{tag}", vdd / 2, r, sign * 60.0)
-             for r, tag in ((0, "w"), (1, "f")) for sign, pn in ((1, "p"), (-1, "n"))]
+    # the Vd of +60 deg in each range, at vdd/2 common mode (-60 deg: the mirror image)
+    specs = [(f"p60_{tag}", vdd / 2, r, 60.0) for r, tag in ((0, "w"), (1, "f"))]
     jobs = [job(out, "lo_w", 0, 0, 0, nodes), job(out, "hi_w", "{vdd}", "{vdd}", 0, nodes),
             job(out, "lo_f", 0, 0, 1, nodes), job(out, "hi_f", "{vdd}", "{vdd}", 1, nodes),
             job(out, "wake_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, True),
             job(out, "wake_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, True)]
-    # the four searches (one thread each) and the six fixed runs (two at a time) side by side
+    # the two searches (one thread each) and the six fixed runs (two at a time) side by side
     with ThreadPoolExecutor(max_workers=2) as ex:
-        searches = ex.submit(steer, out, specs, 4, nodes)
+        searches = ex.submit(steer, out, specs, 2, nodes)
         fixed = ex.submit(run_many, jobs, 2)
         found, folders = searches.result(), fixed.result()
     files = [f / f"stress_{f.name}.txt" for f in folders]

@@ -3,18 +3,17 @@
 
 The steering is judged where the pair is used: at the two common modes of the tuning pins that
 put the locked pair at the band's edges, 2400 and 2483.5 MHz (second review case 1), found first
-with 150-ns runs (gt_meas.bandcm). At each, per side, two probes at 0.06 and 0.12 V predict the
-lock edge; a judged run at the prediction (then 0.95, 0.85, 0.7 of it while unlocked) and one
-refined run nearer the edge give the reach (gt_meas.search.reach_search): 16 runs a corner
-when the first judged runs lock.
+with 100-ns runs (gt_meas.bandcm). At each, per side, two probes at 0.06 and 0.12 V predict the
+lock edge, and a judged run at the prediction (then 0.95, 0.85, 0.7 of it while unlocked) gives
+the reach (gt_meas.search.reach_search): 12 runs a corner when the first judged runs lock.
 Each run: wide range, pins at vcm -+ Vd/2, enabled from the start with the 1 mV tank imbalance.
   probes: 250 ns, time step at most 10 ps (42 points a cycle); they only place the judged runs.
           Against 5 ps, a run at 22 deg moved 0.1 deg (tt, extracted core).
   judged: 400 ns, time step at most 5 ps, as every other bench; the figures come from these.
 Lock and phase from the outputs, amplitude from the tanks, over the last 50 ns.
 Prints reach_pos_deg and reach_neg_deg (the smaller reach of the two band edges: each the phase
-of a side's last locked judged or refined run, a lower bound of the true reach), amp_min_v (the
-least tank amplitude over those runs, the nearest the edges) and each run.
+of a side's locked judged run, a lower bound of the true reach, a few degrees short of the edge),
+amp_min_v (the least tank amplitude over those runs, the nearest the edges) and each run.
 A Vd that would take a pin outside 0..vdd counts as not locked and is not simulated.
 Exits non-zero on any failed simulation or measurement.
 """
@@ -117,9 +116,6 @@ def main():
     for (target, side), r in found.items():
         name = f"{EDGE[target]}_{SIDE[side]}"
         print(f"edge_pred_{name}_mv = {r.vd_pred * 1e3:.4g}")
-        if r.refined is not None:
-            print(f"refined_{name}_mv = {r.refined.vd * 1e3:.4g}")
-            print(f"refined_{name}_locked = {int(r.refined.locked)}")
         print(f"vd_{name}_mv = {r.best.vd * 1e3:.4g}")
         print(f"reach_{name}_deg = {r.best.phase_deg:.5g}")
     print(f"runs = {count[0]}")

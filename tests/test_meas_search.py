@@ -13,11 +13,11 @@ Res = namedtuple("Res", "locked phase_deg amp_min_v")
 
 
 class Pair:
-    """Synthetic pair: sin(phase) = u - bend u^6 with u = a |Vd| + b, up to the lock edge (a run
-    there or beyond is unlocked); amp falls toward the edge. Records each batch of (key, Vd)."""
+    """Synthetic pair: sin(phase) = a |Vd| + b up to the lock edge (a run there or beyond is
+    unlocked); amp falls toward the edge. Records each batch of (key, Vd)."""
 
-    def __init__(self, a=5.7, b=0.037, edge=None, fail_at=None, bend=0.0):
-        self.a, self.b, self.bend = a, b, bend
+    def __init__(self, a=5.7, b=0.037, edge=None, fail_at=None):
+        self.a, self.b = a, b
         self.edge = edge if edge is not None else 1.03 * (1 - b) / a
         self.fail_at, self.batches, self.calls = fail_at, [], 0
 
@@ -27,8 +27,7 @@ class Pair:
             raise RuntimeError("ngspice: timestep too small")
         if abs(vd) >= self.edge:
             return Res(False, float("nan"), float("nan"))
-        u = self.a * abs(vd) + self.b
-        ph = math.degrees(math.asin(min(u - self.bend * u ** 6, 1.0)))
+        ph = math.degrees(math.asin(min(self.a * abs(vd) + self.b, 1.0)))
         return Res(True, math.copysign(ph, vd), 0.9 - 0.1 * abs(vd) / self.edge)
 
     def __call__(self, batch):
@@ -56,37 +55,9 @@ def test_line_through_probes_predicts_the_edge():
     assert [abs(vd) for _k, vd in sim.batches[0][:2]] == list(PROBES)
 
 
-def bent_edge(a=5.7, b=0.037, bend=0.06):
-    """|Vd| where u - bend u^6 reaches 1 (bisection)."""
-    lo, hi = 0.0, 1.3
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        lo, hi = (mid, hi) if mid - bend * mid ** 6 < 1.0 else (lo, mid)
-    return (lo - b) / a
-
-
-def test_refined_run_nears_the_edge_of_a_bending_pair():
-    sim = Pair(bend=0.06, edge=bent_edge())
-    found = reach_search(sim, sim, KEYS)
-    assert [len(b) for b in sim.batches] == [8, 4, 4]         # probes, judged, refined
-    for k, r in found.items():
-        judged, refined = r.judged[0], r.refined
-        assert judged.locked and refined.locked and r.best is refined
-        assert abs(judged.vd) < abs(refined.vd) < sim.edge
-        assert KEYS[k] * refined.phase_deg > KEYS[k] * judged.phase_deg
-
-
-def test_unlocked_refined_run_keeps_the_judged_one():
-    sim = Pair(bend=0.06, edge=0.5 * (bent_edge() + (1 - 0.037) / 5.7))  # edge between
-    found = reach_search(sim, sim, KEYS)
-    for r in found.values():
-        assert r.refined is not None and not r.refined.locked
-        assert r.best is r.judged[0] and r.best.locked
-
-
 def test_judged_runs_back_off_until_locked():
     sim = Pair(edge=0.9 * line_edge(5.7, 0.037))              # edge inside the prediction
-    found = reach_search(sim, sim, KEYS, refine=False)
+    found = reach_search(sim, sim, KEYS)
     for r in found.values():
         assert [x.locked for x in r.judged] == [False, False, True]
         assert abs(r.best.vd) == pytest.approx(TRIES[2] * r.vd_pred)
@@ -101,7 +72,7 @@ def test_one_side_backs_off_alone():
         batches.append(list(batch))
         return [(plus if vd > 0 else minus).one(vd) for _k, vd in batch]
 
-    found = reach_search(sim, sim, KEYS, refine=False)
+    found = reach_search(sim, sim, KEYS)
     assert len(found[("lo", +1)].judged) == 1 and len(found[("lo", -1)].judged) == 2
     assert [len(b) for b in batches] == [8, 4, 2]
     assert all(vd < 0 for _k, vd in batches[2])

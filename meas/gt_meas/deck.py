@@ -139,11 +139,12 @@ def run_many(jobs, parallel=2):
         return list(ex.map(lambda j: run_one(*j), jobs))
 
 
+# 100 ns: at ss_cold the frequency over 50-100 ns is within 0.3 MHz of that over 100-150 ns
 FREQ_BODY = """ven en_src 0 {vdd}
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
 .control
 save out1p out1n out2p out2n
-tran 5p 150n 80n 5p
+tran 5p 100n 40n 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
@@ -153,7 +154,7 @@ wrdata freq.txt v(out1p) v(out1n) v(out2p) v(out2n)
 
 def band_cms(out):
     """The common modes that put the locked pair (Vd = 0, wide range) at the band's edges, found
-    with 150-ns runs in out/cm_NN (gt_meas.bandcm). Returns ({target_mhz: (vcm, f_mhz)}, runs)."""
+    with 100-ns runs in out/cm_NN (gt_meas.bandcm). Returns ({target_mhz: (vcm, f_mhz)}, runs)."""
     from . import benches
     from .bandcm import find_band_cms
     vdd = float(env("SIGNOFF_VDD"))
@@ -192,7 +193,7 @@ def plain_setup(out, temp=27, vdd=1.8):
     return out
 
 
-STEER_BODY = FREQ_BODY.replace("tran 5p 150n 80n 5p", "tran 5p 200n 130n 5p")
+STEER_BODY = FREQ_BODY.replace("tran 5p 100n 40n 5p", "tran 5p 200n 130n 5p")
 STEER_VD0 = {0: 0.06, 1: 0.15}    # first run of a search, per range (about 25 deg at tt)
 
 

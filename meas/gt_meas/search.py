@@ -11,12 +11,8 @@ For each key (a band edge and a side s = +1 / -1):
            probe, the sine law through it). On the pair the line undershoots the edge by a few
            per cent: sin(phase) bends below it only close to the edge.
   judged   a run at s*f*Vd_e for f = 1.0, then 0.95, 0.85, 0.7 while it does not lock; all keys'
-           runs of a round in one batch.
-  refined  one more run per key, where the line through the last probe and the locked judged
-           run reaches sin(phase) = 1 (nearer the edge, since sin(phase) bends there); it counts
-           only if it locks.
-The key's reach is the phase of its last locked judged or refined run: a lower bound of the true
-reach, never an extrapolation.
+           runs of a round in one batch. The key's reach is the phase of its locked judged run:
+           a lower bound of the true reach, never an extrapolation.
 A key with no locked probe, a probe phase under 5 deg or of the wrong sign, probes whose phase
 does not rise with |Vd|, or no locked judged run raises MeasureError.
 """
@@ -43,12 +39,11 @@ class Reach:
     side: int          # +1 or -1
     vd_pred: float     # predicted |Vd| of the edge
     probes: list = field(default_factory=list)
-    judged: list = field(default_factory=list)    # judged runs, then the refined run if locked
-    refined: Run = None                             # the refined run, locked or not
+    judged: list = field(default_factory=list)
 
     @property
     def best(self):
-        """The last locked run: the refined run if it locked, else the locked judged run."""
+        """The locked judged run (the last judged run)."""
         return self.judged[-1]
 
 
@@ -82,7 +77,7 @@ def predict_edge(probes, side):
     return v1 + (1.0 - s1) * (v2 - v1) / (s2 - s1)
 
 
-def reach_search(probe_many, judge_many, keys, probes=PROBES, tries=TRIES, refine=True):
+def reach_search(probe_many, judge_many, keys, probes=PROBES, tries=TRIES):
     """keys: {key: side}. Returns {key: Reach}."""
     order = list(keys)
     batch = [(k, keys[k] * v) for k in order for v in probes]
@@ -110,23 +105,6 @@ def reach_search(probe_many, judge_many, keys, probes=PROBES, tries=TRIES, refin
     if todo:
         raise MeasureError(f"no judged run locked down to {tries[-1]} of the predicted edge: "
                            f"{', '.join(str(k) for k in todo)}")
-    if refine:
-        batch = []
-        for k in order:
-            p, j = [r for r in out[k].probes if r.locked][-1], out[k].judged[-1]
-            s1, s2 = (math.sin(math.radians(keys[k] * r.phase_deg)) for r in (p, j))
-            if s2 > s1 and abs(j.vd) > abs(p.vd):
-                v = abs(j.vd) + (1.0 - s2) * (abs(j.vd) - abs(p.vd)) / (s2 - s1)
-                if v > abs(j.vd):
-                    batch.append((k, keys[k] * v))
-        res = list(judge_many(batch)) if batch else []
-        if len(res) != len(batch):
-            raise MeasureError(f"judge_many returned {len(res)} results for {len(batch)} runs")
-        for (k, vd), r in zip(batch, res):
-            run = _run(vd, r)
-            out[k].refined = run
-            if run.locked:
-                out[k].judged.append(run)
     return out
 
 
