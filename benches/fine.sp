@@ -1,5 +1,6 @@
 * fine: phase sensitivity to differential tuning at zero detuning, in each range. Vd = +5 mV and
-* -5 mV about vdd/2, wide range then fine range, 150 ns each (the pair settles in under 60 ns).
+* -5 mV about vdd/2, wide range then fine range, 100 ns each (the pair settles in under 60 ns:
+* the phase over 50-100 ns is within 0.03 deg of that over 100-150 ns at every corner).
 * post.py: sens_wide and sens_fine in deg/mV from the two runs of each range, their ratio, and the
 * fine range's phase at Vd = 0 (mean of its two runs): phase0_deg.
 .param vd=5m
@@ -15,7 +16,7 @@ set wr_vecnames
 option numdgt=8
 save out1p out1n out2p out2n vdd vdn
 * wide, +Vd
-tran 5p 150n 0 5p
+tran 5p 100n 0 5p
 wrdata fine_w_p.txt v(out1p) v(out1n) v(out2p) v(out2n)
 * the other runs' pin voltages, from this run's vdd and Vd (vectors do not outlive a plot)
 let vdabs = v(vdn)[0]
@@ -30,18 +31,18 @@ destroy all
 * wide, -Vd
 alter vt1s dc = $vhi
 alter vt2s dc = $vlo
-tran 5p 150n 0 5p
+tran 5p 100n 0 5p
 wrdata fine_w_n.txt v(out1p) v(out1n) v(out2p) v(out2n)
 destroy all
 * fine, -Vd
 alter vrng dc = $vfull
-tran 5p 150n 0 5p
+tran 5p 100n 0 5p
 wrdata fine_f_n.txt v(out1p) v(out1n) v(out2p) v(out2n)
 destroy all
 * fine, +Vd
 alter vt1s dc = $vlo
 alter vt2s dc = $vhi
-tran 5p 150n 0 5p
+tran 5p 100n 0 5p
 wrdata fine_f_p.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc
 .end

@@ -1,14 +1,15 @@
-* offset: phase of the pair in the fine range at zero differential tuning, untrimmed, 150 ns;
+* offset: phase of the pair in the fine range at zero differential tuning, untrimmed, 100 ns;
 * run once a mismatch sample. post.py requires lock and prints phase_deg.
 * Largest step 10 ps (42 points a cycle): against 5 ps, sample 1's phase moved 0.011 deg
 * (-0.531 -> -0.543 deg, tt, extracted core) in 60 % of the time; no frequency is read here.
+* 100 ns: a sample's phase over 50-100 ns is within 0.01 deg of that over 100-150 ns.
 .param vt1={vdd/2} vt2={vdd/2} rng=1
 .include pair_tb.inc
 ven en_src 0 {vdd}
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
 .control
 save out1p out1n out2p out2n
-tran 5p 150n 0 10p
+tran 5p 100n 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -67,9 +67,9 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
    * - R7
      - CPU budget priced from a schematic run only.
      - medium
-     - 150-ns runs wherever the phase settles; 400 ns only for wide and startup; two to four
-       ngspice at a time in the command benches; CI prints each configuration's wall time (see
-       R14 for the extracted core).
+     - Short runs wherever the phase settles (100 or 150 ns); 300 ns for the wide bench's judged
+       runs and the start-up runs; two to five ngspice at a time in the command benches; CI prints
+       each configuration's wall time (see R14 for the extracted core).
      - the landing's CI time
    * - R8
      - Start-up measured at one tuning and one seed understates the worst phase capture.
@@ -161,9 +161,11 @@ the schematic. The build that followed (this one) answers each case as below.
        a 150-ns run 630 s -> 41 s; one extracted 400-ns run alone at tt: 78 s); the startup
        bench's three seeds cut to one (they settled within 2 ns of each other at tt); the wide
        bench's bisection replaced by two probes and one judged run (about 28 runs a corner -> 17,
-       four of them 400 ns); band-edge common modes from a parabola (6 -> 5 runs of 100 ns, not
-       150); the stress bench's steered runs are its searches' last runs, at +60 deg only (-60 is
-       the mirror image); one fine start-up run a corner, not two; offset at a 10-ps step. Eight
-       ngspice at once do only 1.3 times the work of four on this machine (a measured batch).
+       the judged four 300 ns, not 400); band-edge common modes from a parabola (6 -> 5 runs of
+       100 ns, not 150); the stress bench's steered runs are its searches' last runs, at +60 deg
+       only (-60 is the mirror image); one fine start-up run a corner, not two, and 300 ns, not
+       400; fine and offset runs 100 ns, offset at a 10-ps step. Eight ngspice at once do only
+       1.3 times the work of four on this machine (a measured batch), so the work, not the
+       parallelism, sets the time.
      - .ci/run prints each configuration's wall time; the closing note records the clean-clone
        CI time

@@ -12,7 +12,7 @@
    its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) at
    both common modes and at Vd = 0 in the fine range at the lower one (at both, the two fine runs
    settled within 2.2 ns of each other at every corner, never the worst, in the clean-clone CI of
-   8149343 and a whole run of commit 21029c0), 400 ns each, with one fixed trrandom seed: three
+   8149343 and a whole run of commit 21029c0), 300 ns each, with one fixed trrandom seed: three
    seeds settled within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning
    node's recovery, not the start phase, sets the time (design review R14).
    Each tank also carries a trrandom current: gaussian, a new value every 50 ps, sigma = 0.74 uA,
@@ -23,7 +23,8 @@ Prints t_settle_ns (the worst run: both amplitudes within 1 dB and the phase wit
 to stay), and each run's time. "Final" is the steady state, not the run's own end: for +-60 deg
 the phase and amplitudes of the enabled-from-start run that found Vd(60) (mirrored for -60), for
 Vd = 0 a phase of zero (the pair is symmetric at a corner) and the run's own final amplitudes;
-so a drift slower than the 400-ns run cannot pass for settled. Exits non-zero on any failed simulation or measurement.
+so a drift slower than the 300-ns run cannot pass for settled (the worst run settles by
+about 195 ns, so each run shows 100 ns of staying). Exits non-zero on any failed simulation or measurement.
 """
 import sys
 from pathlib import Path
@@ -46,7 +47,7 @@ inz2 xdut.t2p xdut.t2n dc 0 trrandom(2 50p 0 0.74u 0)
 .control
 setseed %d
 save out1p out1n out2p out2n
-tran 5p 400n 0 5p
+tran 5p 300n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

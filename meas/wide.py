@@ -7,9 +7,11 @@ with 100-ns runs (gt_meas.bandcm). At each, per side, two probes at 0.06 and 0.1
 lock edge, and a judged run at the prediction (then 0.95, 0.85, 0.7 of it while unlocked) gives
 the reach (gt_meas.search.reach_search): 12 runs a corner when the first judged runs lock.
 Each run: wide range, pins at vcm -+ Vd/2, enabled from the start with the 1 mV tank imbalance.
-  probes: 250 ns, time step at most 10 ps (42 points a cycle); they only place the judged runs.
+  probes: 200 ns, time step at most 10 ps (42 points a cycle); they only place the judged runs.
           Against 5 ps, a run at 22 deg moved 0.1 deg (tt, extracted core).
-  judged: 400 ns, time step at most 5 ps, as every other bench; the figures come from these.
+  judged: 300 ns, time step at most 5 ps, as every other bench; the figures come from these.
+          Three locked judged runs at 67-80 deg (ss_cold, ff_hot), run to 400 ns, read within
+          0.03 deg of their 400-ns phase over 250-300 ns, drifting 0.04 deg or less.
 Lock and phase from the outputs, amplitude from the tanks, over the last 50 ns.
 Prints reach_pos_deg and reach_neg_deg (the smaller reach of the two band edges: each the phase
 of a side's locked judged run, a lower bound of the true reach, a few degrees short of the edge),
@@ -33,8 +35,8 @@ SIDE = {+1: "pos", -1: "neg"}
 OUTS = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"]
 TANKS = ["v(xdut.t1p)", "v(xdut.t1n)", "v(xdut.t2p)", "v(xdut.t2n)"]
 # (stop, start of the saved part, largest step): only the last 70 ns are written
-PROBE = ("250n", "180n", "10p")
-JUDGED = ("400n", "330n", "5p")
+PROBE = ("200n", "130n", "10p")
+JUDGED = ("300n", "230n", "5p")
 
 BODY = """ven en_src 0 {vdd}
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
