@@ -167,5 +167,5 @@ the schematic. The build that followed (this one) answers each case as below.
        400; fine and offset runs 100 ns, offset at a 10-ps step. Eight ngspice at once do only
        1.3 times the work of four on this machine (a measured batch), so the work, not the
        parallelism, sets the time.
-     - .ci/run prints each configuration's wall time; the closing note records the clean-clone
-       CI time
+     - .ci/run prints each configuration's wall time: clean-clone CI of 1d83484, 1669 s for
+       `make test` (24 min of it the pair's spec check)

@@ -13,45 +13,63 @@ gt_bias and the buffers as schematics with junction areas and estimated wire loa
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | |
 | en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted; after the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases |
-| range | in | CMOS, 1 = fine, 0 = wide | decoded in gt_bias; the switch gates are at vss in power-down and through the hold-off; switching from fine to wide at a large fine-range phase can unlock the pair (see notes) |
+| range | in | CMOS, 1 = fine, 0 = wide | 0.5 pF to vss on chip; decoded in gt_bias; the switch gates are at vss in power-down and through the hold-off; switching from fine to wide at a large fine-range phase can unlock the pair (see notes) |
 | vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase, positive Vd makes core 2 lead; raising a pin raises its core's frequency. Each pin is a resistive load when enabled: 17.5 kOhm to vss on chip (up to 80 uA from the driver at 1.8 V); in power-down the divider is open and the pin draws no DC current. The tuning characteristic assumes the specified 5 kOhm driver |
 | ibias | in | sinks 20 uA | from the system's pfet mirror; opened in power-down |
 | out1p, out1n, out2p, out2n | out | about vdd - 1.0 V DC | source followers, 1.5 mA a side, for a next-stage input of about 100 fF |
 
 ## Performance
 
-From the clean-clone CI run of commit 8149343 (signoff 1.6c), 2026-12-23, gt_core extracted,
-gt_bias and the buffers schematic: not signed off. The wide bench did not finish on the extracted
-core (no reach or amplitude figure yet), the fine ratio misses at ss_cold by 0.002 and one gt_bias
-device sees 0.1 mV over the supply at ff_hot; all three stand in signoff/pending. Start-up now
-includes the tails' hold-off (60-105 ns) and the tuning divider's recovery from its power-down state.
+From the clean-clone CI run of commit 1d83484 (signoff 1.6c), 2026-12-23, gt_core extracted,
+gt_bias and the buffers schematic (hence signoff's "on the schematic"): every binding row met at
+every corner; model_agreement waits for the model. Start-up includes the tails' hold-off (60-105
+ns) and the tuning divider's recovery from its power-down state.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2446 | MHz | tt | 2446 | 2446 | met |
-| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 34.346 | MHz | ss_cold | 34.346 | 133.69 | met |
-| Wide range: most positive locked phase difference | at least 60 |  | deg |  |  |  | not measured |
-| Wide range: most negative locked phase difference | at most -60 |  | deg |  |  |  | not measured |
-| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 |  | V |  |  |  | not measured |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.50215 |  | ss_cold | 0.30068 | 0.50215 | missed |
-| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 190.95 | ns | ss_cold | 151.71 | 190.95 | met |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.1766 | deg | tt sample 24 | -1.1766 | 0.63902 | met |
-| Active current, enabled | at most 22 | 17.313 | mA | tt | 17.313 | 17.313 | met |
-| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.011171 | uA | ff_hot | 0.011171 | 0.011171 | met |
+| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2444.2 | MHz | tt | 2444.2 | 2444.2 | met on the schematic |
+| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 32.099 | MHz | ss_cold | 32.099 | 131.01 | met on the schematic |
+| Wide range: most positive locked phase difference | at least 60 | 67.526 | deg | ss_cold | 67.526 | 76.469 | met on the schematic |
+| Wide range: most negative locked phase difference | at most -60 | -67.486 | deg | ss_cold | -76.465 | -67.486 | met on the schematic |
+| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7249 | V | ss_cold | 0.7249 | 0.85556 | met on the schematic |
+| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40983 |  | ss_cold | 0.20431 | 0.40983 | met on the schematic |
+| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 192.99 | ns | ss_cold | 151.42 | 192.99 | met on the schematic |
+| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.0156 | deg | tt sample 18 | -1.0156 | 0.53724 | met on the schematic |
+| Active current, enabled | at most 22 | 17.299 | mA | tt | 17.299 | 17.299 | met on the schematic |
+| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.011206 | uA | ff_hot | 0.011206 | 0.011206 | met on the schematic |
 | Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 |  | deg |  |  |  | not measured |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Wide range reaches +80 deg, locked | at least 80 |  | deg |  |  |  | not measured (stretch) |
-| Wide range reaches -80 deg, locked | at most -80 |  | deg |  |  |  | not measured (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, and from the enable edge (R1, R11) | at most 1.98 | 1.8929 | V | ff_hot | 1.6371 | 1.8929 | met |
-| Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.9801 | V | ff_hot | 1.62 | 1.9801 | missed |
-| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.33193 | deg | ss_cold | -0.33193 | -0.12139 | met |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.362 | met |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.666 | deg | ff_hot | 48.666 | 56.988 | met |
-| Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met |
-| Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.729 | met |
+| Wide range reaches +80 deg, locked | at least 80 | 67.526 | deg | ss_cold | 67.526 | 76.469 | missed on the schematic (stretch) |
+| Wide range reaches -80 deg, locked | at most -80 | -67.486 | deg | ss_cold | -76.465 | -67.486 | missed on the schematic (stretch) |
+| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, and from the enable edge (R1, R11) | at most 1.98 | 1.8908 | V | ff_hot | 1.6394 | 1.8908 | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met on the schematic |
+| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28546 | deg | ss_cold | -0.28546 | -0.07172 | met on the schematic |
+| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.362 | met on the schematic |
+| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.666 | deg | ff_hot | 48.666 | 56.988 | met on the schematic |
+| Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met on the schematic |
+| Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.729 | met on the schematic |
 
+Figures per corner from the same run (extracted core):
 
-Further figures of the first build (schematic, commit dbca0d1; not yet rerun on the extracted core):
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| tuning range, both pins 0 V to vdd (MHz) | 2234-2615 | 2172-2516 | 2310-2714 | band |
+| common mode for 2400 / 2483.5 MHz (V) | 0.727 / 1.055 | 0.938 / 1.293 | 0.579 / 0.887 | wide, startup |
+| predicted wide lock edge at 2400 / 2483.5 MHz, +Vd (mV) | 157 / 182 | 159 / 214 | 193 / 175 | wide |
+| judged Vd and its phase at 2400 MHz, + side (mV, deg) | 157, 75.5 | 151, 74.0 | 183, 76.5 | wide |
+| judged Vd and its phase at 2483.5 MHz, + side (mV, deg) | 182, 81.9 | 214, 67.5 | 175, 79.9 | wide |
+| least tank amplitude over the judged runs (V) | 0.790 | 0.725 | 0.856 | wide |
+| Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 137 / 157 | 135 / 197 | 164 / 151 | startup |
+| start-up, worst case (ns) | 176 (2400, +60) | 193 (2483.5, +60) | 151 (2483.5, +60) | startup |
+| phase sensitivity at Vd = 0, wide / fine, vcm = vdd/2 (deg/mV) | 0.360 / 0.091 | 0.359 / 0.147 | 0.336 / 0.069 | fine |
+| largest core or buffer device voltage, where | 1.72 V, varactor gate-channel, pins at 0 V | 1.64 V, same | 1.89 V, tail drain at the enable edge | stress |
+
+The wide reach is the phase of one judged run at the predicted edge (at 0.95 of it where that
+run slipped): a lower bound. The lock edge lies a few degrees beyond: at 2483.5 MHz, ss_cold, the
+prediction fell short and the judged run locked at 67.5 deg, while the first build's bisection on
+the schematic reached at least 85.4 deg at every corner.
+
+Figures of the first build (schematic, commit dbca0d1), for comparison:
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|

@@ -194,19 +194,20 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     (clean-clone CI of 8149343): a merged extracted 400-ns run takes about 110 s, and the bench
     makes up to 12 of them a corner, two at a time, while the other benches share the 8 cores.
     (In the landing's CI it did finish, and the CI took 39 min against R14's 30.) Cause: the
-    bisection to a 2 % bracket needs about 6 runs a side and band edge. Fix: two probes (250 ns,
+    bisection to a 2 % bracket needs about 6 runs a side and band edge. Fix: two probes (200 ns,
     10-ps largest step: they only place the judged runs) predict the edge from the line of
     sin(phase) against Vd; one judged 300-ns run there gives the reach as its phase, a lower
     bound: 12 runs a corner. A refined run nearer the edge (4 more) was tried and dropped: a
-    whole run with it (commit 21029c0) still took 34 min for the spec check, since eight
-    ngspice at once do only 1.3 times the work of four here; a clean-clone CI of 925113a without
-    it took 27 min for the spec check and 34 min in all. So the runs were shortened where the
-    phase has settled (evidence in each bench's header): the band-edge common modes from a
+    whole run with it (commit 21029c0) still took 34 min for the spec check, since eight ngspice
+    at once do only 1.3 times the work of four here, and a clean-clone CI of 925113a without it
+    took 27 min for the spec check and 32 min for `make test`. So the runs were shortened where
+    the phase has settled (evidence in each bench's header): the band-edge common modes from a
     parabola through three 100-ns runs (5 runs, 2 rounds); fine and offset runs 100 ns; judged
     wide runs and start-up runs 300 ns; the stress bench's steered runs are its searches' last
     runs, at +60 deg only (the -60 runs mirrored them within 3.5 mV); one fine start-up run a
-    corner; the offset bench at a 10-ps step (0.011 deg from 5 ps). One extracted 400-ns run
-    alone at tt: 78 s (5-ps step), 39 s at 10 ps.
+    corner; the offset bench at a 10-ps step (0.011 deg from 5 ps). Clean-clone CI of 1d83484:
+    24 min for the spec check, 27.8 min for `make test`. One extracted 400-ns run alone at tt:
+    78 s (5-ps step), 39 s at 10 ps.
 38. **The switch fault's patch no longer applied** (landing CI: the faults check errored with
     "patching file layout/gt_coupler.tcl"). Cause: comment lines of gt_coupler were folded after
     the patch was made, so its context no longer matched; and the fault had no build step, so
