@@ -1,6 +1,7 @@
 * fine: phase sensitivity to differential tuning at zero detuning, in each range. Vd = +5 mV and
 * -5 mV about vdd/2, wide range then fine range, 100 ns each (the pair settles in under 60 ns:
-* the phase over 50-100 ns is within 0.03 deg of that over 100-150 ns at every corner).
+* in the +5 mV runs of both ranges, the phase over 50-100 ns was within 0.03 deg of that over
+* 100-150 ns at every corner, extracted core).
 * post.py: sens_wide and sens_fine in deg/mV from the two runs of each range, their ratio, and the
 * fine range's phase at Vd = 0 (mean of its two runs): phase0_deg.
 .param vd=5m

@@ -144,7 +144,9 @@ XBBN rbb rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9
 * from whichever is high, steered by diodes: ~0.5 mV (low) and ~1.5 mV (high) inside the rails,
 * nothing in power-down. The off diode shields the node from the mirrors' gate edges
 * (a source and a sink on each node, cascoded: the idle one's channel kicked it 0.18 mV past vdd)
+* source: p1g mirror, 5 uA
 XRSO so p1f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering diodes, least size: little load on rb, rbb
 XDSA rb rb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDSB rbb rbb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink on vbn (1/1080 of the tails): it lives as long as the tails, and so the ripple, do

@@ -106,6 +106,15 @@ def test_probes_that_do_not_rise_raise():
         reach_search(sim, sim, KEYS)
 
 
+def test_judged_lock_on_another_state_raises():
+    probe = Pair()
+
+    def judge(batch):                                  # locks, but below the probes' phase
+        return [Res(True, 10.0 if vd > 0 else -10.0, 0.8) for _k, vd in batch]
+    with pytest.raises(MeasureError, match="not beyond its probes"):
+        reach_search(probe, judge, KEYS)
+
+
 def test_no_judged_lock_raises():
     probe = Pair()
     judge = Pair(edge=0.01)

@@ -3,7 +3,7 @@
 The wide and startup benches steer the phase at the common modes where the locked pair runs at
 2400 MHz and at 2483.5 MHz, not at vdd/2 (which lies out of the band at the slow and fast
 corners). The simulation is passed in: run_f([vcm, ...]) -> [f_mhz, ...] runs the pair at Vd = 0
-at each common mode (two at a time) and raises on any failure or an unlocked pair.
+at each common mode (three at a time) and raises on any failure or an unlocked pair.
 
 Search, both edges together: round 1 runs 0.25, 0.5 and 0.75 vdd; every later round puts each
 edge where the parabola through the three runs nearest its target (vcm as a function of f) meets

@@ -8,11 +8,15 @@ For each key (a band edge and a side s = +1 / -1):
   probes   s*0.06 V and s*0.12 V (about 20 and 45 deg at every corner), all keys in one batch.
            The locked-state equation makes sin(phase) nearly linear in Vd, so the line through
            the two probes in sin(phase) predicts the edge where it reaches 1 (with one locked
-           probe, the sine law through it). On the pair the line undershoots the edge by a few
-           per cent: sin(phase) bends below it only close to the edge.
+           probe, the sine law through it). On the pair the edge lay beyond the line's point
+           at most band edges and corners (at ss_cold, 2483.5 MHz, well beyond: the judged run
+           locked at 67.5 deg) and at one just short of it (ss_cold, 2400 MHz: the run
+           slipped, 0.95 of it locked).
   judged   a run at s*f*Vd_e for f = 1.0, then 0.95, 0.85, 0.7 while it does not lock; all keys'
            runs of a round in one batch. The key's reach is the phase of its locked judged run:
-           a lower bound of the true reach, never an extrapolation.
+           a lower bound of the true reach, never an extrapolation. A judged run that locks at a
+           phase no larger than a locked probe's at smaller |Vd|, or beyond 180 deg, is another
+           locked state, not this branch: it raises.
 A key with no locked probe, a probe phase under 5 deg or of the wrong sign, probes whose phase
 does not rise with |Vd|, or no locked judged run raises MeasureError.
 """
@@ -99,8 +103,15 @@ def reach_search(probe_many, judge_many, keys, probes=PROBES, tries=TRIES):
         if len(res) != len(batch):
             raise MeasureError(f"judge_many returned {len(res)} results for {len(batch)} runs")
         for (k, vd), r in zip(batch, res):
-            out[k].judged.append(_run(vd, r))
-            if out[k].judged[-1].locked:
+            run = _run(vd, r)
+            out[k].judged.append(run)
+            if run.locked:
+                side = keys[k]
+                below = [side * p.phase_deg for p in out[k].probes
+                         if p.locked and abs(p.vd) < abs(vd)]
+                if side * run.phase_deg <= max(below, default=0.0) or abs(run.phase_deg) > 180:
+                    raise MeasureError(f"{k}: judged run at Vd = {vd:+.4g} V locked at "
+                                       f"{run.phase_deg:+.2f} deg, not beyond its probes")
                 todo.remove(k)
     if todo:
         raise MeasureError(f"no judged run locked down to {tries[-1]} of the predicted edge: "

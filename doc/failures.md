@@ -205,7 +205,9 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     parabola through three 100-ns runs (5 runs, 2 rounds); fine and offset runs 100 ns; judged
     wide runs and start-up runs 300 ns; the stress bench's steered runs are its searches' last
     runs, at +60 deg only (the -60 runs mirrored them within 3.5 mV); one fine start-up run a
-    corner; the offset bench at a 10-ps step (0.011 deg from 5 ps). Clean-clone CI of 1d83484:
+    corner; the offset bench at a 10-ps step (0.011 deg from 5 ps). A 10-ps step was not taken
+    for the start-up bench: at 60 deg it moves the phase 0.5 deg, and so a reference run's
+    final phase moved the settling time 6.6 ns (tt). Clean-clone CI of 1d83484:
     24 min for the spec check, 27.8 min for `make test`. One extracted 400-ns run alone at tt:
     78 s (5-ps step), 39 s at 10 ps.
 38. **The switch fault's patch no longer applied** (landing CI: the faults check errored with
