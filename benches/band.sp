@@ -1,6 +1,6 @@
-* band: common-mode tuning range of grip-tandem. Both tuning pins at 0 V, then both at vdd
-* (Vd = 0), wide range, 150 ns each. post.py requires both runs locked and prints
-* margin_mhz = min(2400 - f_low, f_high - 2483.5).
+* band: common-mode tuning range
+* both pins at 0 V, then both at vdd (Vd = 0), wide range, 100 ns each
+* post.py: both runs locked, margin_mhz = min(2400 - f_low, f_high - 2483.5)
 .param vt1=0 vt2=0 rng=0
 .include pair_tb.inc
 ven en_src 0 {vdd}
@@ -10,15 +10,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save out1p out1n out2p out2n vdd
-tran 5p 150n 0 5p
+tran 5p 100n 40n 5p
 wrdata band_lo.txt v(out1p) v(out1n) v(out2p) v(out2n)
-* vectors do not outlive a plot: carry vdd in a variable
+* vdd in a variable: vectors die with their plot
 let vfull = v(vdd)[0]
 set vfull = "$&vfull"
 destroy all
 alter vt1s dc = $vfull
 alter vt2s dc = $vfull
-tran 5p 150n 0 5p
+tran 5p 100n 40n 5p
 wrdata band_hi.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc
 .end

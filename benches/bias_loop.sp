@@ -1,32 +1,30 @@
-* bias_loop: loop gain of gt_bias's two regulators (vbv, vbs), Middlebrook's double injection
-*
-* Each loop is cut where its feedback resistor meets the feedback input: XRF1 (vbv -> fbv, the
-* gate of XVA1) and XRS12 (vbs -> fbs, the gate of XSA1). The cell is the tool's, so the cut is
-* made without editing it: a voltage v_z in series with a resistor R equals R plus a current v_z/R
-* drawn from its far end and pushed into its near end. That current is copied (F source) from a
-* replica res_high_po of the same size (same corner, temperature; the kit's model has no voltage
-* coefficient), so the injection tracks R. Four copies of the bench, one per loop and injection:
+* bias_loop: loop gain of gt_bias's regulators
+* Middlebrook's double injection on vbv and vbs
+* cuts: XRF1 (vbv -> fbv, XVA1's gate) and XRS12 (vbs -> fbs, XSA1's gate), cell unedited
+* v_z in series with R equals R plus a current v_z/R drawn from its far end into its near
+*   end, copied (F source) from a same-size res_high_po replica: it tracks R (no voltage
+*   coefficient in the model)
+* four copies, one a loop and injection:
 *   voltage run:  Tv = -v_x/v_y, v_y = v(fb), v_x = v(fb) - v_z (v_z = 1)
 *   current run:  Ti = i_x/i_y,  i_x = (v(fb) - v(out))/R into the resistor, i_y = 1 - i_x
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)   (closed loop = 1/(1 + T); T > 0 at low frequency)
-* Loads as in the pair: vbv four 2 kOhm res_high_po + 5 pF (MIM in series with a varactor) and
-* 50 fF of wire; vbs four 2 kOhm + 6 pF (segment B), four 10 kOhm + 2 pF (switch channels), the
-* gate-drive bleeders, 50 fF.
-* The sizes of the two replicas follow XRF1 and XRS12 in design/gt_bias.spice: keep them equal.
-* Prints pm_*_deg, ugf_*_mhz, gm_*_db; a figure whose crossover is not found is not printed.
+* loads as in the pair: vbv 4 x (2 kOhm + 5 pF) and 50 fF; vbs 4 x (2 kOhm + 6 pF),
+*   4 x (10 kOhm + 2 pF), the gate-drive bleeders, 50 fF
+* replicas sized as XRF1 and XRS12 in design/gt_bias.spice: keep them equal
+* prints pm_*_deg, ugf_*_mhz, gm_*_db; no crossover found, no figure
 .include ../design/gt_bias.spice
 
 .subckt loopenv vdd vref vbv vbs
-* chip reference: ideal 20 uA into the system's pfet mirror, output into ibias
+* chip reference: ideal 20 uA, system pfet mirror
 iref xrd 0 20u
 XPRD xrd xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRM ibias xrd vref vref sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ren vdd en 1k
 xdut ibias en 0 vbn vbb vbv vbs enc rangei rangeb vdd 0 gt_bias
-* vbn, vbb are DC here: their loads (tail and sink gates) do not touch the two loops
+* vbn, vbb: DC only, outside both loops
 cbn vbn 0 2.7p
 cbb vbb 0 2p
-* vbv: four varactor-gate branches, 2 kOhm + 5 pF, and the wire
+* vbv load: four 2 kOhm + 5 pF, wire
 XRV1 vbv gv1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV2 vbv gv2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV3 vbv gv3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -36,8 +34,7 @@ cv2 gv2 0 5p
 cv3 gv3 0 5p
 cv4 gv4 0 5p
 cvw vbv 0 50f
-* vbs: four segment-B branches, 2 kOhm + 6 pF; four switch channels, 10 kOhm + 2 pF; the two
-* gate-drive bleeders (to rangei at vdd and rangeb at 0 in the fine range); the wire
+* vbs load: segment B, switch channels, drive bleeders (fine range), wire
 XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -62,7 +59,7 @@ csw vbs 0 50f
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 
-* replicas of XRF1 (20 kOhm) and XRS12 (25 kOhm): i(vmv) = v_z/R, i(vms) = v_z/R
+* replicas of XRF1 (20 kOhm), XRS12 (25 kOhm): i = v_z/R
 vzv rzv 0 dc 0 ac 1
 XRRV rzv rzv1 0 sky130_fd_pr__res_high_po w=1 l=60.4
 vmv rzv1 0 0
@@ -70,16 +67,16 @@ vzs rzs 0 dc 0 ac 1
 XRRS rzs rzs1 0 sky130_fd_pr__res_high_po w=1 l=75.76
 vms rzs1 0 0
 
-* vbv loop, voltage injection: v_z/R out of vbv, into fbv
+* vbv loop, voltage injection
 x1 vdd vref v1bv v1bs loopenv
 fv1 v1bv x1.xdut.fbv vmv 1
-* vbv loop, current injection: 1 A (AC) into fbv
+* vbv loop, current injection (1 A AC)
 x2 vdd vref v2bv v2bs loopenv
 iv2 0 x2.xdut.fbv dc 0 ac 1
-* vbs loop, voltage injection: v_z/R out of vbs, into fbs
+* vbs loop, voltage injection
 x3 vdd vref v3bv v3bs loopenv
 fs3 v3bs x3.xdut.fbs vms 1
-* vbs loop, current injection into fbs
+* vbs loop, current injection
 x4 vdd vref v4bv v4bs loopenv
 is4 0 x4.xdut.fbs dc 0 ac 1
 
@@ -104,8 +101,8 @@ let phs = 180/pi*cph(ts)
 let dcv_db = magv[0]
 let dcs_db = mags[0]
 echo "loop gain at 10 Hz: vbv $&dcv_db dB, vbs $&dcs_db dB"
-* A failed meas keeps the value the vector had, so each starts at -1 and only a found
-* crossover (and a loop that starts above 0 dB with its phase near 0) is printed.
+* a failed meas keeps the old value: each starts at -1, only a found crossover is printed
+*   (and only for a loop above 0 dB, phase near 0, at 10 Hz)
 let fu = -1
 let fp = -1
 if magv[0] > 0 & abs(phv[0]) < 30

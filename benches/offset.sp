@@ -1,8 +1,8 @@
-* offset: phase of the pair in the fine range at zero differential tuning, untrimmed, 100 ns;
-* run once a mismatch sample. post.py requires lock and prints phase_deg.
-* Largest step 10 ps (42 points a cycle): against 5 ps, sample 1's phase moved 0.011 deg
-* (-0.531 -> -0.543 deg, tt, extracted core) in 60 % of the time; no frequency is read here.
-* 100 ns: sample 3's phase over 50-100 ns was within 0.01 deg of that over 100-150 ns.
+* offset: untrimmed phase at Vd = 0
+* fine range, 100 ns, once a mismatch sample; post.py requires lock, prints phase_deg
+* largest step 10 ps (42 points a cycle): against 5 ps, sample 1 moved 0.011 deg
+*   (-0.531 -> -0.543 deg, tt, extracted core) in 60 % of the run time; no frequency read
+* 100 ns: sample 3's phase over 50-100 ns within 0.01 deg of that over 100-150 ns
 .param vt1={vdd/2} vt2={vdd/2} rng=1
 .include pair_tb.inc
 ven en_src 0 {vdd}

@@ -1,14 +1,15 @@
-* powerdown: current of grip-tandem with en = 0 (the reference still applied to ibias), both
-* tuning pins at vdd, fine range: the DC current of every pin's source (vdd, ibias, vtune1, vtune2,
-* en, range; design review R10), each averaged over the last 50 ns of 200 ns, in magnitude, summed.
-* Taken from a transient, since a failed operating point would silently become a transient one.
+* powerdown: current with en = 0
+* reference on ibias, both pins at vdd, fine range
+* sum of |DC current| of every pin's source (vdd, ibias, vtune1, vtune2, en, range;
+*   design review R10), each the mean over the last 50 ns of 200 ns
+* a transient: a failed operating point would silently become a transient one
 .param vt1={vdd} vt2={vdd} rng=1
 .include pair_tb.inc
 ven en_src 0 0
 .control
 save vdd#branch vib#branch vt1s#branch vt2s#branch ven#branch vrng#branch
 tran 50p 200n 0 50p
-* current delivered by each pin's source (an ammeter, vib, for the ibias pin)
+* current of each pin's source (ammeter vib: ibias)
 let i_vdd = -vdd#branch
 let i_ibias = vib#branch
 let i_vt1 = -vt1s#branch

@@ -1,232 +1,229 @@
-* gt_bias -- bias generator for the grip-tandem 2.4 GHz LO pair (SKY130)
+* gt_bias: bias and power-down block
+* ibias: 20 uA reference sunk from an external pfet mirror; en: 1 = on, 0 = outputs at vss
+* vbn: tail gate bias (nfet L=0.5 at 10 uA/um -> 5.4 mA a tail)
+* vbb: buffer sink gate bias (nfet L=0.5 at 10 uA/um -> 1.5 mA a sink)
+* vbv: varactor A gate bias, vdd/2 + VGS (nfet L=0.5 diode at ~0.2 uA/um)
+* vbs: vdd/2, varactor B gate and coupling-switch channel bias
+* range -> rangei, rangeb: coupling-switch gate drives
 *
-* ibias : 20 uA reference current sunk from an external pfet mirror
-* en    : 1 = on; in power-down the reference path is opened and all outputs sit at vss
-* vbn   : gate bias of the two oscillator tails (nfet L=0.5 at 10 uA/um -> 5.4 mA each)
-* vbb   : gate bias of the four buffer sinks  (nfet L=0.5 at 10 uA/um -> 1.5 mA each)
-* vbv   : varactor gate bias = vdd/2 + VGS(nfet L=0.5 diode at ~0.2 uA/um)
-* vbs   : vdd/2: gate bias of varactor segment B and channel bias of the coupling switches
-*
-* Current chain: ibias (20 uA) -> MN1 diode -> MN2 (x5, 100 uA) -> MP1 pfet diode
-*   -> MP2/MP3 (x2, 200 uA each) -> vbn / vbb diodes (1/27 of a tail, 2/15 of a sink).
-* vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink), so the
-*   outputs can source mA into their RC loads at start-up yet draw only ~0.2 mA static.
-* Enable sequence (device voltage rule: nothing over vdd = 1.98 V at ff_hot, so no node may pass
-*   a rail while a terminal of the same device sits on the other one): enb falls, the divider
-*   switches and enc's pull-up turn on; enc rises while its pull-down still holds it; then pdg
-*   falls (n1, vbv, vbs released, each already fed a start-up current); enc2 releases dvo and dso
-*   once the amplifier tails pull them; enbd releases vbn and vbb about 55 ns after enable.
-*   The reference mirror (n1, p1) runs from enable; its current goes into the vbn, vbb hold-downs.
-*   A node that rests on a rail through a switching event is held by an on device carrying
-*   current (so it sits inside the rail), or sits one threshold inside it (pdg, p1, and the
-*   middle nodes under cascodes with the gate at vdd or vss: ena, si, enm, tvm, tsm).
-* Rule kept: no pfet at L=0.15 (it leaks ~50 nA/um at ff, 85 C; L=0.25 leaks < 1 pA/um).
-* Junction geometry: 0.29 um diffusion extension per finger side, internal diffusions shared
-*   (ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29, perimeters alike).
-* Resistors: res_high_po w=1 (325 ohm/sq + ~300 ohm head): l=152.7 -> 50 k, 75.76 -> 25 k,
-*   60.4 -> 20 k, 45.2 -> 15 k; w=0.35: l=200 -> 186 k, l=600 -> 560 k.
+* current chain: ibias (20 uA) -> MN1 diode -> MN2 (x5, 100 uA) -> MP1 pfet diode
+*   -> MP2/MP3 (x2, 200 uA each) -> vbn, vbb diodes (1/27 of a tail, 2/15 of a sink)
+* vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink): mA into
+*   their RC loads at start-up, ~0.2 mA static
+* device-voltage hazard: nothing over vdd = 1.98 V at ff_hot, so no node may pass a rail
+*   while a terminal of the same device sits on the other (design failures)
+* enable sequence: enb falls (divider switches, enc's pull-up on); enc rises against its
+*   pull-down; pdg falls (n1, vbv, vbs released, each fed a start-up current); enc2
+*   releases dvo, dso once the amplifier tails pull them; enbd releases vbn, vbb ~55 ns
+*   after enable; the reference mirror (n1, p1) runs from enable into the vbn, vbb hold-downs
+* a node resting on a rail through an edge is held by an on device carrying current, or sits
+*   one Vth inside it (pdg, p1; under cascodes with gate at vdd or vss: ena, si, enm, tvm, tsm)
+* no pfet at L=0.15: ~50 nA/um leak at ff, 85 C (L=0.25: < 1 pA/um)
+* junctions, shared inner diffusions: ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29
+* res_high_po w=1 (325 ohm/sq + ~300 ohm head): l=152.7 -> 50 k, 75.76 -> 25 k,
+*   60.4 -> 20 k, 45.2 -> 15 k; w=0.35: l=200 -> 186 k, l=600 -> 560 k
 
 .subckt gt_bias ibias en range vbn vbb vbv vbs enc rangei rangeb vdd vss
 
 *---------------------------------------------------------------- enable
-* en is filtered first: 60 k (res_high_po) and ~55 fF, tau ~3 ns, so the 100 ps pin edge does
-* not reach the inverters
+* en filter: 60 k, ~55 fF, tau ~3 ns: the 100 ps pin edge stays off the inverters
 XREN en eni vss sky130_fd_pr__res_high_po w=1 l=181
 XCEN eni vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* enb = not en. The rising eni lifts enb ~4 mV above vdd (gate charge of XIN1P): enb drives only
-* pfet gates and nfet followers, and its pull-down is a stack under a cascode (gate at vdd), so
-* ena sits one Vth inside vdd when off and never floats (a floating middle went 90 mV below vss
-* at the disable edge)
+* enb = not en, ~4 mV over vdd as eni rises (XIN1P's gate charge): it drives only pfet gates
+*   and nfet followers
+* pull-down under a cascode (gate at vdd): ena one Vth inside vdd when off, never floating
+*   (a floating middle went 90 mV below vss at the disable edge)
 XIN1P enb eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1A enb vdd ena vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1B ena eni vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCEB enb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* bleeder: enb rests ~6 mV above vss when on (no current in power-down)
+* bleeder: enb ~6 mV above vss when on, no current in power-down
 XRBE vdd enb vss sky130_fd_pr__res_high_po w=0.35 l=600
-* pdg: power-down gate of the nfet pull-downs: a follower of enb, one nfet Vth inside vdd in
-* power-down (1.67 V at ff_hot), pulled to vss once enc is up. XPG2 (eni) opens the pull-down
-* at disable first: with XPG (enc) alone, pdg could not rise at ss_cold, so enc never fell
-* (52 uA left on after disable)
+* pdg: power-down gate of the nfet pull-downs
+* follower of enb: one Vth inside vdd in power-down (1.67 V at ff_hot), to vss once enc is up
+* XPG2 (eni) opens the pull-down first at disable: with XPG (enc) alone pdg could not rise at
+*   ss_cold, so enc never fell (52 uA left on)
 XPF vdd enb pdg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPG pdg enc pgm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPG2 pgm eni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bleeder through a pfet diode: pdg rests ~40 mV above vss when on (RF on the pull-downs' drains),
-* and can never be pulled past vdd - |Vtp|
+* bleeder via a pfet diode: pdg ~40 mV above vss on (RF on the pull-downs' drains),
+*   never past vdd - |Vtp|
 XPB pbm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPB2 pdg pdg pbm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* enc: pull-up XIN2P (enb) over XIN2Q (gate at vss: enm rests at |Vtp|, inside enb's overshoot);
+* enc pull-up: XIN2P (enb) over XIN2Q (gate at vss): enm rests at |Vtp|, inside enb's overshoot
 * W=16 overpowers XIN2N, which holds enc until pdg falls
 XIN2P enm enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XCEM enm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XIN2Q enc vss enm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-* dummy: its channel, formed as enm rises, returns the charge XIN2Q's channel draws from enc
+* dummy: returns the charge XIN2Q's channel draws from enc as enm rises
 XDMC enc enm enc vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2N enc pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enc decoupling: the divider switches' gates carry the tuning nets' ripple
+* enc decap, 1 pF: enc once drove the divider switches (now on vbs, design failures 30); the
+*   enable sequence's timing was sized with it
 XCEC enc vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-* enc2: enc delayed ~4 ns (releases dvo, dso once the tails pull them)
+* enc2: enc delayed ~4 ns, releases dvo, dso once the tails pull them
 XRE2 enc enc2 vss sky130_fd_pr__res_high_po w=1 l=181
 XCE2 enc2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 *---------------------------------------------------------------- reference input
-* series switch XSWI2: opens the reference path in power-down (ibias then floats to vref, no
-* current), under the cascode XSWI1 (gate at vdd): si sits one Vth inside vdd when off, so
-* neither device sees the whole supply, and enc no longer couples into ibias (one switch on enc
-* lifted ibias 14 mV above vdd with n1 at vss; a stack of two on enc left si 0.17 V below vss
-* at disable). Each W/L=80: the pair has the W/L=40 of the former W=20 switch (drop ~0.1 V at
-* ss/-20 C/1.62 V, the external mirror stays in compliance)
+* reference switch XSWI2 (enc): path open in power-down (ibias floats to vref, no current)
+* under cascode XSWI1 (gate at vdd): si one Vth inside vdd off, so neither device sees the
+*   supply and enc stays off ibias (one switch on enc: ibias 14 mV over vdd with n1 at vss;
+*   two stacked on enc: si 0.17 V below vss at disable)
+* W/L=80 each, 40 as a pair: ~0.1 V drop at ss/-20 C/1.62 V, the external mirror in compliance
 XSWI1 ibias vdd si vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XSWI2 si enc n1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* reference diode: 4 fingers of 2 um, 2.5 uA/um at L=0.6: low Vdsat keeps the mirror
-* outputs saturated down to ~0.2 V; L=0.6 keeps the n1 gate load (~0.6 pF) quick to charge.
-* All n1 mirror devices use the same 2 um finger and W >= 8 um (one model bin: exact ratios)
+* reference diode: 2.5 uA/um at L=0.6, low Vdsat: mirror outputs saturated down to ~0.2 V
+* L=0.6: the n1 gate load (~0.6 pF) quick to charge
+* n1 mirror: one 2 um finger, W >= 8 um, one model bin (exact ratios)
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* start-up kick: precharged to vref in power-down, dumps ~0.3 pC onto n1 when the
-* switch closes (0.2 pF), so the n1 gate load (~0.6 pF) does not wait on 20 uA alone
+* start-up kick: 0.2 pF at vref in power-down, ~0.3 pC onto n1 as the switch closes,
+*   so n1's ~0.6 pF does not wait on 20 uA alone
 XCK ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* holds n1 (all nfet mirror gates) at vss in power-down
+* n1 hold-down in power-down
 XPDN1 n1 pdg vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* x5 of MN1 (10 fingers): 100 uA into the pfet diode
+* x5 of MN1: 100 uA into the pfet diode
 XMN2 p1 n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.6 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 *---------------------------------------------------------------- vbn / vbb
-* pfet diode 100 uA at 2.5 uA/um, L=0.5: VSG ~1.25 V at ss/-20 C leaves ~0.37 V for MN2
+* pfet diode: 100 uA at 2.5 uA/um, L=0.5; VSG ~1.25 V at ss/-20 C leaves ~0.37 V for MN2
 XMP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* holds the pfet mirror gate one nfet Vth below vdd in power-down (1.69 V at ff_hot), so MN2's
-* gate-drain kick when n1 rises stays inside vdd; W=4 for p1's return after disable (XCP)
+* p1 one Vth below vdd in power-down (1.69 V at ff_hot): MN2's kick as n1 rises stays inside vdd
+* W=4: p1's return after disable (XCP)
 XPUP1 vdd enb p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gate filter, 15 k and 1 pF to vdd (tau 15 ns): p1 falls within ~2 ns when n1 rises, and
-* XMP2/XMP3's gate-drain charge, fed through that fall, took vbn and vbb 5 mV below vss
+* gate filter, 15 k and 1 pF to vdd (tau 15 ns): p1 falls in ~2 ns as n1 rises, and XMP2/XMP3's
+*   gate-drain charge through that fall took vbn and vbb 5 mV below vss
 XRP p1 p1g vss sky130_fd_pr__res_high_po w=1 l=45.2
 XCP p1g vdd sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-* x2 of MP1: 200 uA each; sized to slew ~2.7 pF on vbn to 0.8 V in ~11 ns; the tails have since
-* grown to W = 540 um (about 4.6 pF on vbn), and the pair still settles in time (startup bench).
-* The mirror runs from enable; through the hold-off its current goes into XPDBD and XPDBE
+* x2 of MP1, 200 uA each: ~2.7 pF to 0.8 V in ~11 ns; with W = 540 tails (~4.6 pF on vbn)
+*   the pair still settles in time (startup bench)
+* runs from enable; through the hold-off into XPDBD, XPDBE
 XMP2 vbn p1g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMP3 vbb p1g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* vbn diode: same L and 5 um fingers as a tail, 1/27 of it (W=20 vs 540) -> 5.4 mA per tail
+* vbn diode: a tail's L and 5 um fingers, 1/27 (W=20 vs 540) -> 5.4 mA a tail
 XDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* vbb diode: 2/15 of a buffer sink (W=20 vs 150) -> 1.5 mA per sink
+* vbb diode: 2/15 of a buffer sink (W=20 vs 150) -> 1.5 mA a sink
 XDB vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* tail hold-off: the tails start only once vbs has set the switch channels (design review R11);
-* enc delayed by res_high_po x MIM, which track the switch terminals' bias RC, then inverted
+* tail hold-off: tails start once vbs has set the switch channels (design review R11)
+* enc delayed by res_high_po x MIM (tracks the switch terminals' bias RC), then inverted
 XRD enc ndl vss sky130_fd_pr__res_high_po w=0.35 l=195
 XCD ndl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XIDP enbd ndl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIDN enbd ndl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bleeders: enbd rests ~10 mV inside vdd through the hold-off (slow ndl edge on XIDP's gate)
-* and ~7 mV above vss when on (RF on XPDBD/XPDBE's drains); no current in power-down
+* bleeders: enbd ~10 mV inside vdd in the hold-off (slow ndl edge on XIDP's gate),
+*   ~7 mV above vss on (RF on XPDBD/XPDBE's drains); no current in power-down
 XRBD enbd enb vss sky130_fd_pr__res_high_po w=0.35 l=600
 XRBV vdd enbd vss sky130_fd_pr__res_high_po w=0.35 l=600
-* hold vbn, vbb through the hold-off against MP2/MP3's 200 uA (~20 mV); L=0.3 leaks < 1 uA
-* into them when on
+* vbn, vbb hold-downs in the hold-off: ~20 mV against 200 uA; L=0.3 leaks < 1 uA when on
 XPDBD vbn enbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPDBE vbb enbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* hold-off start-up current, ~10 uA from enc: vbn and vbb already sit inside vss when p1g falls
+* hold-off start-up current, ~10 uA from enc: vbn, vbb already inside vss when p1g falls
 XRHN enc hn vss sky130_fd_pr__res_high_po w=0.35 l=200
 XSHN hn enbd vbn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRHB enc hb vss sky130_fd_pr__res_high_po w=0.35 l=200
 XSHB hb enbd vbb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 *---------------------------------------------------------------- range decode
-* switch gates at vss in power-down and through the hold-off (gate and channel both near 0 V),
-* then rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); L = 0.25 pfets
-* range buffered twice, strong (~50 ohm): the NOR inputs take the channel charge of XNI1/XNO1
-* while their drains swing at the release (the 1 kOhm pin took it 0.2 mV past the rail)
+* switch gates at vss in power-down and the hold-off (gate and channel near 0 V), then
+*   rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); pfets L = 0.25
+* range buffered twice, ~50 ohm: the NOR inputs take XNI1/XNO1's channel charge as their
+*   drains swing at the release (the 1 kOhm pin went 0.2 mV past the rail)
 * pin decap: rb's 5 GHz ripple reached the pin through XRBP/XRBN's gates (8 uV past the rail)
 XCRG range vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XRBP rb range vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRBN rb range vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XBBP rbb rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XBBN rbb rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* rb, rbb held inside the rails: the NOR gates' 5 GHz ripple (~90 uV through XNI1/XNO1's
-* channels, ff_hot) took the node on a rail past it. 5 uA sourced into whichever is low and sunk
-* from whichever is high, steered by diodes: ~0.5 mV (low) and ~1.5 mV (high) inside the rails,
-* nothing in power-down. The off diode shields the node from the mirrors' gate edges
-* (a source and a sink on each node, cascoded: the idle one's channel kicked it 0.18 mV past vdd)
+* rb, rbb held inside the rails: the NORs' 5 GHz ripple (~90 uV through XNI1/XNO1's channels,
+*   ff_hot) took the node on a rail past it (design failures)
+* 5 uA sourced into the low node and sunk from the high one, diode-steered: ~0.5 mV (low)
+*   and ~1.5 mV (high) inside the rails, nothing in power-down
+* the off diode shields the node from the mirrors' gate edges (a cascoded source and sink on
+*   each node: the idle one's channel kicked it 0.18 mV past vdd)
 * source: p1g mirror, 5 uA
 XRSO so p1f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * steering diodes, least size: little load on rb, rbb
 XDSA rb rb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDSB rbb rbb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink on vbn (1/1080 of the tails): it lives as long as the tails, and so the ripple, do
+* sink on vbn, 1/1080 of the tails: lives as long as the tails and their ripple
 XRSK sk vbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDKA rb rb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDKB rbb rbb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate filters, 186 k and ~60 fF (tau ~12 ns): the offsets outlast the ripple at disable, the
-* source is up before the sink at enable, and the tails' RF stays off the sink
+* gate filters, 186 k and ~60 fF (tau ~12 ns): offsets outlast the ripple at disable, the
+*   source is up before the sink at enable, the tails' RF stays off the sink
 XRPF p1g p1f vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCPF p1f vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRNF vbn vbf vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCNF vbf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* rangei = range and not enbd = nor(rb, enbd). XNI2 small (W=2: a slow charge of the core's 1 pF,
-* so ni1 barely sags into rb) and XNI1 wide: XNI2's gate charge at
-* the disable edge lifted ni1 past vdd through XNI1 (W=8/8). XNI4 W=0.5: slow fall of rangei
-* at disable (its gate-drain charge reached rb)
+* rangei = nor(rb, enbd) = range and not enbd
+* XNI2 W=2: slow charge of the core's 1 pF, so ni1 barely sags into rb
+* XNI1 wide: at W=8/8, XNI2's gate charge at disable lifted ni1 past vdd through XNI1
+* XNI4 W=0.5: slow fall of rangei at disable (its gate-drain charge reached rb)
 XNI1 ni1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XNI2 rangei enbd ni1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI3 rangei rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI4 rangei enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* rangeb = not range and not enbd = nor(rbb, enbd), sized as rangei's
+* rangeb = nor(rbb, enbd) = not range and not enbd, sized as rangei's
 XNO1 nb1 rbb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XNO2 rangeb enbd nb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO3 rangeb rbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO4 rangeb enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bleeders to vbs: hold each drive net about 15-30 mV inside the rails (20 uA through the on driver;
-* XNI3 and XNO3 at W=1 for the low side), so the switch gates' RF ripple (a few mV with the core's
-* 1 pF decaps) never takes a driver past the supply
+* bleeders to vbs: each drive net 15-30 mV inside the rails (20 uA through the on driver; XNI3,
+*   XNO3 at W=1 for the low side), so the gates' RF ripple (a few mV with the core's 1 pF
+*   decaps) never takes a driver past the supply
 XRLI rangei vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 XRLB rangeb vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 *---------------------------------------------------------------- vbv reference
-* refv = (vdd + 2*V(ndv))/3 ; feedback makes vbv*2/3 = refv  ->  vbv = vdd/2 + VGS(XMV)
-* (buffer input then sits at ~1.0 V at every corner, inside the pair's common-mode window)
-* switch: XSWV1 (enb) over XSWV2 (gate at vss): tvm rests at |Vtp| in power-down, so neither
-* device sees enb's overshoot against the divider at vss; 0.2 pF slows tvm's rise
+* refv = (vdd + 2*V(ndv))/3; feedback: vbv*2/3 = refv -> vbv = vdd/2 + VGS(XMV)
+* buffer input ~1.0 V at every corner, inside the pair's common-mode window
+* switch XSWV1 (enb) over XSWV2 (gate at vss): tvm at |Vtp| in power-down, so neither device
+*   sees enb's overshoot against the divider at vss; 0.2 pF slows tvm's rise
 XSWV1 tvm enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCTV tvm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XSWV2 tv vss tvm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* dummy: returns the charge XSWV2's channel draws from tv as tvm rises (tv 4 mV below vss without)
+* dummy: returns XSWV2's channel charge from tv as tvm rises (tv 4 mV below vss without)
 XDMV tv tvm tv vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference divider, 3 x 50 k
 XRV1 tv  rv1  vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV2 rv1 refv vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRV3 refv ndv vss sky130_fd_pr__res_high_po w=1 l=152.7
 * no soft-start cap on refv: refv must be up before the tail pulls on the pair, or dvo,
-* released by enc2, rises over vdd with the tail node at vss (vbv peaks at 1.68 V at ff_hot)
-* offset diode, fed ~8 uA by the 150 k divider: ~0.2 uA/um at L=0.5, VGS ~ Vth + 0.03 V.
+*   released by enc2, rises over vdd with the tail node at vss (vbv peaks at 1.68 V at ff_hot)
+* offset diode: ~8 uA from the 150 k divider, ~0.2 uA/um at L=0.5, VGS ~ Vth + 0.03 V
 * RETUNE the vbv offset with this width only (x2 in W -> about -30 mV on vbv)
 XMV ndv ndv vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* feedback divider vbv -> fbv = 2/3 vbv (3 x 20 k, ~25 uA)
+* feedback divider: fbv = 2/3 vbv, 3 x 20 k, ~25 uA
 XRF1 vbv fbv vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRF2 fbv rf2 vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRF3 rf2 vss vss sky130_fd_pr__res_high_po w=1 l=60.4
 
 *---------------------------------------------------------------- vbv buffer
-* tail 40 uA = 2x MN1 (slews the pull-up gate, ~0.3 pF, 1 V in ~8 ns)
+* tail 40 uA = 2x MN1: slews the pull-up gate (~0.3 pF) 1 V in ~8 ns
 XVT tvs n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* input pair 5 uA/um, L=0.9
+* input pair, 5 uA/um, L=0.9
 XVA1 dva fbv  tvs vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVA2 dvo refv tvs vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pfet mirror load at 1 uA/um, L=0.5: low VSG keeps the pair drains up at ss/-20 C/1.62 V
+* pfet mirror load, 1 uA/um, L=0.5: low VSG keeps the pair drains up at ss/-20 C/1.62 V
 XVM1 dva dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XVM2 dvo dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* pull-up: W=100 L=0.25 sources ~1.5 mA at ss into the 4 x (2k + 5p) load at start-up
+* pull-up: W=100 L=0.25, ~1.5 mA at ss into the 4 x (2k + 5p) load at start-up
 XVO vbv dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * static sink 40 uA = 2x MN1: class-A bias of the pull-up (65 uA with the divider)
 XVS vbv n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* power-down: pull-up gate to vdd, output to vss. XVPU holds dvo at vdd until enc2 rises, by
-* which time the tail pulls dvo inside vdd; W=16 (~100 ohm) keeps dvo within 2 mV of vdd while
-* refv and vbv move under it
+* power-down: pull-up gate to vdd, output to vss
+* XVPU holds dvo at vdd until enc2 rises, by when the tail pulls dvo inside vdd
+* W=16 (~100 ohm): dvo within 2 mV of vdd while refv and vbv move under it
 XVPU dvo enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XVPD vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* start-up current from enc, 36 uA at enable (8 uA when on): vbv is already above vss when dvo's
-* fall through XVO's threshold kicks it down through XCCV (it went 10 mV below vss)
+* start-up current from enc, 36 uA at enable (8 uA on): vbv already above vss when dvo's fall
+*   through XVO's threshold kicks it down through XCCV (it went 10 mV below vss)
 XRUV enc vbv vss sky130_fd_pr__res_high_po w=1 l=152.7
 
 *---------------------------------------------------------------- vbs reference
-* refs = 5/8 vdd ; fbs = vbs + (vdd - vbs)/4 ; loop forces fbs = refs -> vbs = vdd/2
-* (input at 5/8 vdd = 1.0 V at 1.62 V: inside the pair's common-mode window; 25 k units).
-* Switch, dummy and tsm cap as for vbv; the fbs branch feeds vbs ~20 uA from enable
+* refs = 5/8 vdd; fbs = vbs + (vdd - vbs)/4; loop: fbs = refs -> vbs = vdd/2
+* input 5/8 vdd = 1.0 V at 1.62 V, inside the pair's common-mode window; 25 k units
+* switch, dummy and tsm cap as for vbv; the fbs branch feeds vbs ~20 uA from enable
 XSWS1 tsm enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCTS tsm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XSWS2 ts vss tsm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -241,6 +238,7 @@ XRS5 rs4  rs5  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS6 rs5  rs6  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS7 rs6  rs7  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS8 rs7  vss  vss sky130_fd_pr__res_high_po w=1 l=75.76
+* feedback divider: fbs = vbs + (vdd - vbs)/4
 XRS9 ts   rs9  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS10 rs9 rs10 vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS11 rs10 fbs vss sky130_fd_pr__res_high_po w=1 l=75.76
@@ -249,31 +247,31 @@ XRS12 fbs vbs  vss sky130_fd_pr__res_high_po w=1 l=75.76
 *---------------------------------------------------------------- vbs buffer
 * tail 20 uA = 1x MN1
 XST tss n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* input pair and pfet mirror load
 XSA1 dsa fbs  tss vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSA2 dso refs tss vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSM1 dsa dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSM2 dso dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* pull-up: the load is 4 x (2k + 6p) (varactor segment B) and 4 x (20k + 2p), 32 pF in all;
-* W=48 sources ~1 mA at ss/-20 C/1.62 V to slew it to 0.8 V within the 100 ns budget (W=16: 100 ns)
+* pull-up: load 4 x (2k + 6p) (varactor segment B) and 4 x (10k + 2p) (switch channels)
+* W=48: ~1 mA at ss/-20 C/1.62 V slews it to 0.8 V within the 100 ns budget (W=16: 100 ns)
 XSO vbs dso vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=12 ad=6.96 as=7.54 pd=55.16 ps=59.8
-* static sink 60 uA = 3x MN1 (the feedback divider adds ~9 uA): XSO then runs ~45 uA, and its gm
-* puts the output pole (gm/32 pF) far enough above the ~11 MHz crossover for 48 deg of margin
-* (1x MN1: 11 uA in XSO, 38 deg at ff/85 C)
+* static sink 60 uA = 3x MN1 (+~9 uA from the feedback divider): XSO at ~45 uA, its gm puts
+*   the output pole (gm/32 pF) above the ~11 MHz crossover: 53 deg of margin at tt (bias_loop)
+*   (1x MN1: 11 uA in XSO, 38 deg at ff/85 C)
 XSS vbs n1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * power-down pull-up of dso, released by enc2 as XVPU
 XSPU dso enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XSPD vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* start-up current from enc, 13 uA at enable (6 uA when on), as XRUV
+* start-up current from enc, 13 uA at enable (6 uA on), as XRUV
 XRUS enc vbs vss sky130_fd_pr__res_high_po w=1 l=460
 
 *---------------------------------------------------------------- compensation
-* vbs: Miller cap across the pull-up, 0.3 pF (dominant pole at dso; crossover 10-12 MHz); a larger
-*      one lowers the margin (0.45 pF: 44 deg at ff/85 C), the load's RC zeros being above it
+* vbs: Miller cap across the pull-up, 0.3 pF: dominant pole at dso, crossover 10-12 MHz
+*   (0.45 pF: 44 deg at ff/85 C; the load's RC zeros sit above the crossover)
 XCCS dso vbs sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-* vbv: Miller cap, 70 fF: 58-62 deg of phase margin over the corners (bias_loop bench), small
-*      enough to slew at ss.
-* No start-up kick on dvo: a kick cap from an inverter (tried) pulled vbv 0.11 V below vss
-* through this cap at enable and dvo 43 mV above vdd at power-down (2.09 V, 2.02 V on XVO)
+* vbv: Miller cap, 70 fF: 58-62 deg over the corners (bias_loop bench), slews at ss
+* no start-up kick on dvo: an inverter's kick cap pulled vbv 0.11 V below vss through this
+*   cap at enable and dvo 43 mV over vdd at power-down (2.09 V, 2.02 V on XVO; design failures)
 XCCV dvo vbv sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
 
 .ends gt_bias

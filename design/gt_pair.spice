@@ -1,11 +1,7 @@
-* gt_pair: the grip-tandem IP top. Two locked LC oscillator cores (gt_core, the drawn cell), their
-* tank inductors (gt_ind, lumped, outside the drawn core), the bias and power-down block (gt_bias)
-* and one differential source-follower buffer per core (gt_buf).
-* Estimated wire loads (ideal capacitors, here only: a leaf cell's LVS refuses ideal elements):
-*   buffer outputs: 15 fF each; bias nets: 50 fF each. The tank nodes carry none: gt_core is drawn
-*   and simulated extracted, its wiring included.
-* Ports: vdd vss; en (1 = on); range (1 = fine, 0 = wide); vtune1 vtune2 (Vd = vtune2 - vtune1);
-*        ibias (sinks the 20 uA reference); out1p out1n out2p out2n (buffered outputs of core 1, 2).
+* gt_pair: the grip-tandem top
+* gt_core (drawn), tank inductors gt_ind, bias and power-down gt_bias, a gt_buf per core
+* en: 1 = on; range: 1 = fine, 0 = wide; Vd = vtune2 - vtune1; ibias sinks the 20 uA reference
+* out1p out1n out2p out2n: buffered outputs of core 1, 2
 .include gt_ind.spice
 .include gt_core.spice
 .include gt_bias.spice
@@ -17,7 +13,8 @@ XL2 t2p t2n vdd gt_ind
 XBIAS ibias en range vbn vbb vbv vbs enc rangei rangeb vdd vss gt_bias
 XBUF1 t1p t1n out1p out1n vbb vdd vss gt_buf
 XBUF2 t2p t2n out2p out2n vbb vdd vss gt_buf
-* estimated wire loads
+* estimated wire loads: 15 fF an output, 50 fF a bias net
+* ideal caps here only (a leaf cell's LVS refuses them); none on the tanks: gt_core runs extracted
 CWO1P out1p vss 15f
 CWO1N out1n vss 15f
 CWO2P out2p vss 15f

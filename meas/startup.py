@@ -5,7 +5,7 @@
    2483.5 MHz, are found with 100-ns runs (gt_meas.bandcm; second review case 1). Every later
    step runs at both.
 1. At each common mode, the Vd that steers the pair (enabled from the start, wide range) to
-   60 deg within 1 deg: 200-ns runs, sine law then secant (gt_meas.search.vd_for_phase).
+   60 deg within 1 deg: 150-ns runs, sine law then secant (gt_meas.search.vd_for_phase).
    -60 deg uses the same |Vd| (the network is symmetric); its start-up runs' final phases are
    printed.
 2. Start-up runs from the enable edge (en rises 0.1-0.2 ns through the pin's 1 kOhm; t_enable is
@@ -66,7 +66,7 @@ def main():
     refs_of = {}
     for name, vcm in edges:
         vd60, ph, runs, folder = found[f"vd60_{name}"]
-        # the steady state at +Vd(60) from that 200-ns run (enabled from the start); -Vd(60)
+        # the steady state at +Vd(60) from that 150-ns run (enabled from the start); -Vd(60)
         # is its mirror image: the cores' roles and the phase's sign swap
         t, d1, d2 = benches.load_pair(folder / "freq.txt")
         a1, a2 = (osc.amplitude(t, d, t[-1] - 50e-9, t[-1]) for d in (d1, d2))

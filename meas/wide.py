@@ -7,7 +7,7 @@ with 100-ns runs (gt_meas.bandcm). At each, per side, two probes at 0.06 and 0.1
 lock edge, and a judged run at the prediction (then 0.95, 0.85, 0.7 of it while unlocked) gives
 the reach (gt_meas.search.reach_search): 12 runs a corner when the first judged runs lock.
 Each run: wide range, pins at vcm -+ Vd/2, enabled from the start with the 1 mV tank imbalance.
-  probes: 200 ns, time step at most 10 ps (42 points a cycle); they only place the judged runs.
+  probes: 150 ns, time step at most 10 ps (42 points a cycle); they only place the judged runs.
           Against 5 ps, a run at 22 deg moved 0.1 deg (tt, extracted core).
   judged: 300 ns, time step at most 5 ps, as every other bench; the figures come from these.
           Three locked judged runs at 67-80 deg (ss_cold, ff_hot), run to 400 ns, read within
@@ -35,7 +35,7 @@ SIDE = {+1: "pos", -1: "neg"}
 OUTS = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"]
 TANKS = ["v(xdut.t1p)", "v(xdut.t1n)", "v(xdut.t2p)", "v(xdut.t2n)"]
 # (stop, start of the saved part, largest step): only the last 70 ns are written
-PROBE = ("200n", "130n", "10p")
+PROBE = ("150n", "80n", "10p")
 JUDGED = ("300n", "230n", "5p")
 
 BODY = """ven en_src 0 {vdd}

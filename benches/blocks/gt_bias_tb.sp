@@ -1,4 +1,5 @@
-* gt_bias_tb -- start-up, static values, power-down and device voltages of gt_bias
+* gt_bias_tb: gt_bias block bench
+* start-up, static values, power-down, device voltages
 * corner: edit the .lib section, vdd and temp (tt 1.8 27 / ss 1.62 -20 / ff 1.98 85)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -8,37 +9,36 @@
 Vdd  vdd  0 {vdd}
 Vref vref 0 {vdd}
 
-* chip reference (as in benches/pair_tb.inc): ideal 20 uA into the system's pfet mirror
+* chip reference as in pair_tb.inc: ideal 20 uA, system pfet mirror
 Iref xrd 0 20u
 XPRD xrd xrd vref vref sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRM ib0 xrd vref vref sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vib ib0 ibias 0
 
-* enable: 100 ps edges through 1 kohm; on at 20 ns, off at 420 ns
+* enable: 100 ps edges via 1 kohm, on 20 ns, off 420 ns
 Ven enx 0 PULSE(0 {vdd} 20n 100p 100p 400n 2u)
 Ren enx en 1k
 
-* vss through a 0 V source, so that the device list below can name it
+* vss via 0 V source, for the device list
 Vss vss 0 0
 XDUT ibias en vss vbn vbb vbv vbs enc rangei rangeb vdd vss gt_bias
 
-* oscillator tails (real devices), drains held at 1.0 V by measuring sources
+* oscillator tails (gt_osc's XMT), drains on 1.0 V ammeters
 Vt1 dt1 0 1.0
 Vt2 dt2 0 1.0
-XT1 dt1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328.0
-XT2 dt2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328.0
-* buffer sinks
+XT1 dt1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=108 ad=156.6 as=156.6 pd=602.6 ps=602.6
+XT2 dt2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=108 ad=156.6 as=156.6 pd=602.6 ps=602.6
+* buffer sinks (gt_buf's XMSP, XMSN)
 Vs1 ds1 0 1.0
 Vs2 ds2 0 1.0
 Vs3 ds3 0 1.0
 Vs4 ds4 0 1.0
-XS1 ds1 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XS2 ds2 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XS3 ds3 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-XS4 ds4 vbb 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XS1 ds1 vbb 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+XS2 ds2 vbb 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+XS3 ds3 vbb 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+XS4 ds4 vbb 0 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
-* vbv: four varactor gate nodes, 2 kohm res_high_po + 5 pF (MIM in series with the varactor),
-* and 50 fF of wire
+* vbv load: four 2 kohm + 5 pF (MIM and varactor), 50 fF wire
 XRV1 vbv gv1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV2 vbv gv2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRV3 vbv gv3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -48,8 +48,7 @@ CV2 gv2 0 5p
 CV3 gv3 0 5p
 CV4 gv4 0 5p
 CVW vbv 0 50f
-* vbs: four varactor segment-B branches, 2 kohm + 6 pF; four switch channels, 20 kohm + 2 pF;
-* 50 fF of wire
+* vbs load: four 2 kohm + 6 pF (segment B), four 10 kohm + 2 pF (switch channels), 50 fF wire
 XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -58,10 +57,10 @@ CB1 gb1 0 6p
 CB2 gb2 0 6p
 CB3 gb3 0 6p
 CB4 gb4 0 6p
-XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=1 l=60.4
-XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=1 l=60.4
+XRS1 vbs gs1 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS2 vbs gs2 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS3 vbs gs3 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XRS4 vbs gs4 0 sky130_fd_pr__res_high_po w=0.35 l=10
 CS1 gs1 0 2p
 CS2 gs2 0 2p
 CS3 gs3 0 2p
@@ -74,13 +73,12 @@ tran 25p 800n 0 50p
 let idd = -i(vdd)
 let iib = i(vib)
 let itot = idd + iib
-* A failed meas keeps the value its vector had: each figure starts at a sentinel and is
-* printed only if its measure succeeded.
-* power-down, before the enable edge and after the falling edge
+* a failed meas keeps the old value: each figure starts at a sentinel, printed only if found
+* power-down, before and after
 meas tran ipd_pre  avg itot from=5n to=18n
 meas tran ipd_post avg itot from=700n to=800n
 meas tran iib_post avg iib from=700n to=800n
-* static on values (averaged just before the falling edge)
+* static on values, just before disable
 meas tran it1 avg i(vt1) from=380n to=400n
 meas tran is1 avg i(vs1) from=380n to=400n
 meas tran vbn_f avg v(vbn) from=380n to=400n
@@ -105,7 +103,7 @@ print itail_ma isink_ma
 print vbn_f vbb_f vbv_f vbs_f vbv_max vbs_max vbn_max
 print idd_on_ua iib_on_ua
 print ipd_pre_ua ipd_post_ua iib_post_ua
-* start-up: 90 % of vbn and vbb; settling: the last time the error leaves the +-2 % band
+* start-up: 90 % of vbn, vbb; settling: last exit from the +-2 % band
 let ten = -1
 let tn90 = -1
 let tb90 = -1
@@ -143,10 +141,8 @@ if ten > 0
   end
 end
 
-* Device voltages: the largest |Vgs|, |Vgd| and |Vds| of every gt_bias MOSFET over the whole
-* run (power-down, the enable edge at 20 ns, on, the disable edge at 420 ns, power-down); the
-* thin-oxide limit is 1.98 V. The list holds name, drain, gate, source of each device in
-* design/gt_bias.spice: keep it in step with the cell.
+* device voltages: largest |Vgs|, |Vgd|, |Vds| of every MOSFET over the whole run; limit 1.98 V
+* list: name, drain, gate, source, as in design/gt_bias.spice: keep it in step with the cell
 set dv = ( )
 set dv = ( $dv xin1p  xdut.enb   xdut.eni   vdd )
 set dv = ( $dv xin1a  xdut.enb   vdd        xdut.ena )
@@ -233,7 +229,7 @@ while k <= $#dv
   let k = k + 1
   set ns = $dv[$&k]
   let k = k + 1
-  * 1 kV stands for an expression that could not be evaluated: the check then fails
+  * 1 kV if not evaluated: the check then fails
   let x = 1e3
   let x = vecmax(abs(v($ng) - v($ns)))
   if x > vgs_max

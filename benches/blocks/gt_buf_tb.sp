@@ -1,11 +1,8 @@
-* gt_buf_tb -- bench for the gt_buf LO buffer (gain, tank load, DC, swing, stress)
-*
-* Corner: edit the three lines below (or substitute them from a runner):
-*   tt      : tt, vdd=1.8,  tc=27
-*   ss_cold : ss, vdd=1.62, tc=-20
-*   ff_hot  : ff, vdd=1.98, tc=85
-* Needs "set ngbehavior=hsa" in .spiceinit (the kit's spinit), so that nf is
-* handled as the kit intends (model bin from W/nf).
+* gt_buf_tb: gt_buf block bench
+* gain, tank load, DC, swing, stress
+* corner: edit the three lines below (or substitute them from a runner)
+*   tt: tt, vdd=1.8, tc=27; ss_cold: ss, 1.62, -20; ff_hot: ff, 1.98, 85
+* needs "set ngbehavior=hsa" in .spiceinit (the kit's spinit): model bin from W/nf
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -13,8 +10,7 @@
 .temp {tc}
 
 .param f0=2.44e9
-* transient input amplitude per side: 0.6 V for gain and the follow check;
-* the stress pass below re-runs with vpk_stress
+* amplitude a side: vpk for gain and follow, vpk_stress for the stress pass
 .param vpk=0.6
 .param vpk_stress=0.65
 
@@ -25,19 +21,18 @@
 
 vsup vdd 0 {vdd}
 
-* bias fixture (outside the block): diode-connected nfet_01v8 W=10 L=0.5 nf=2
-* at 100 uA (10 uA/um), fed from its own source so vsup carries only gt_buf
+* bias fixture: nfet diode at 100 uA (10 uA/um), own source: vsup carries only gt_buf
 ibias 0 vbb dc 100u
 XMREF vbb vbb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* tank drive: vdd-centred, differential (AC 1 differential, 0.5 per side)
+* tank drive: vdd-centred, differential (AC 1, 0.5 a side)
 vinp inp vdd dc 0 ac 0.5 0   sin(0 {vpk} {f0})
 vinn inn vdd dc 0 ac 0.5 180 sin(0 {-vpk} {f0})
 
 XDUT inp inn outp outn vbb vdd 0 gt_buf
 
-* next-stage input: MIM 7 x 7 um (~100 fF) to vss on each output
+* next-stage input: 7 x 7 um MIM (~100 fF) an output
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
@@ -47,7 +42,7 @@ set noaskquit
 save all @m.xdut.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 
-* ---- operating point ----
+* operating point
 op
 let vsupv = v(vdd)
 let out_dc_p = v(outp)
@@ -66,7 +61,7 @@ echo "i_sink_ma = $&i_sink_ma"
 echo "vds_sink_dc = $&vds_sink"
 echo "vdsat_sink = $&vdsat_sink"
 
-* ---- small signal at f0: gain and tank load ----
+* small signal at f0: gain, tank load
 ac lin 1 $&f0 $&f0
 let w0 = 2*pi*frequency
 let gain_ss = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
@@ -80,18 +75,18 @@ echo "cin_p_ff = $&cin_p_ff"
 echo "cin_n_ff = $&cin_n_ff"
 echo "rin_p_kohm = $&rin_p_kohm"
 
-* (the kit defines 2-argument max()/min() functions, so vecmax/vecmin here)
-* ---- large signal: vpk per side, 12 cycles settle, 8 cycles measured ----
+* vecmax, vecmin: the kit defines 2-argument max(), min()
+* large signal: 12 cycles settle, 8 measured
 let tper = 1/f0
 let tsettle = 12*tper
 let tend = 20*tper
 let tstp = tper/200
-* keep the times as variables: vectors do not follow into the next plot
+* times as variables: vectors die with their plot
 set ts = $&tstp
 set te = $&tend
 set t0 = $&tsettle
 set fz = $&f0
-* interp: output on the uniform tstp grid, for the Fourier sums below
+* interp: uniform tstp grid for the Fourier sums
 option interp
 tran $ts $te $t0 $ts
 let vo = v(outp)-v(outn)
@@ -102,9 +97,9 @@ let vo_s = mean(vo*sin(ph))
 let vi_c = mean(vi*cos(ph))
 let vi_s = mean(vi*sin(ph))
 let gain_ls = sqrt(vo_c^2+vo_s^2)/sqrt(vi_c^2+vi_s^2)
-* phase of the output fundamental against the input's (v = a cos + b sin -> a - jb)
+* fundamental's phase, output against input (a cos + b sin -> a - jb)
 let phase_ls = 180/pi*cph((vo_c - j(vo_s))/(vi_c - j(vi_s)))
-* per-side harmonics (single-ended output, the zero-crossing detectors' view)
+* one side's harmonics (the zero-crossing detectors' view)
 let vp = v(outp)
 let a1 = 2*sqrt(mean(vp*cos(ph))^2+mean(vp*sin(ph))^2)
 let a2 = 2*sqrt(mean(vp*cos(2*ph))^2+mean(vp*sin(2*ph))^2)
@@ -112,7 +107,7 @@ let a3 = 2*sqrt(mean(vp*cos(3*ph))^2+mean(vp*sin(3*ph))^2)
 let hd2_db = 20*log10(a2/a1)
 let hd3_db = 20*log10(a3/a1)
 let out_pk_p = a1
-* fraction of the cycle with the follower below 10 % of its 1 mA (cut off)
+* follower cut-off fraction (under 0.1 mA)
 let fol_off_frac = mean(@m.xdut.xmfp.msky130_fd_pr__nfet_01v8[id] lt 1e-4)
 let ifol_min_ua = vecmin(@m.xdut.xmfp.msky130_fd_pr__nfet_01v8[id])*1e6
 let ifol_max_ma = vecmax(@m.xdut.xmfp.msky130_fd_pr__nfet_01v8[id])*1e3
@@ -131,7 +126,7 @@ echo "isink_min_ma = $&isink_min_ma"
 echo "vout_min = $&vout_min"
 echo "vout_max = $&vout_max"
 
-* ---- stress: vpk_stress per side, largest terminal-pair voltage ----
+* stress: largest terminal-pair voltage at vpk_stress
 let vpks = vpk_stress
 alter @vinp[sin] = [ 0 $&vpks $fz ]
 let vpksn = -vpk_stress
@@ -143,8 +138,7 @@ let fol_gd = vecmax(abs(v(inp)-v(vdd)))
 let fol_ds = vecmax(abs(v(vdd)-v(outp)))
 let snk_ds = vecmax(abs(v(outp)))
 let snk_gd = vecmax(abs(v(vbb)-v(outp)))
-* gate-body of the follower (body = vss): not one of the gs/gd/ds pairs; the
-* oxide sees Vgs/Vgd while the channel is inverted, reported for the record
+* follower gate-body: not a gs/gd/ds pair (an inverted channel shields it), for the record
 let fol_gb = vecmax(abs(v(inp)))
 let fol_gs_n = vecmax(abs(v(inn)-v(outn)))
 let fol_ds_n = vecmax(abs(v(vdd)-v(outn)))

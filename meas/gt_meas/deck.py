@@ -193,7 +193,9 @@ def plain_setup(out, temp=27, vdd=1.8):
     return out
 
 
-STEER_BODY = FREQ_BODY.replace("tran 5p 100n 40n 5p", "tran 5p 200n 130n 5p")
+# 150 ns: at 45 and 72 deg (tt, extracted core) the phase over 100-150 ns is within 0.15 deg of
+# that over 250-300 ns
+STEER_BODY = FREQ_BODY.replace("tran 5p 100n 40n 5p", "tran 5p 150n 80n 5p")
 STEER_VD0 = {0: 0.06, 1: 0.15}    # first run of a search, per range (about 25 deg at tt)
 
 
@@ -206,13 +208,13 @@ def steer_body(tag, nodes):
     extra = [n for n in nodes if n not in ("out1p", "out1n", "out2p", "out2n")]
     return (STEER_BODY.replace("save out1p out1n out2p out2n",
                                "save out1p out1n out2p out2n " + " ".join(extra))
-            .replace("tran 5p 200n 130n 5p", "tran 5p 200n 0 5p")
+            .replace("tran 5p 150n 80n 5p", "tran 5p 150n 0 5p")
             .replace(".endc", f"option numdgt=6\nwrdata stress_{tag}.txt {cols}\n.endc"))
 
 
 def steer(out, specs, parallel=2, nodes=None):
     """For each (tag, vcm, rng, target_deg): the Vd that steers the pair, enabled from the start,
-    to target_deg within 1 deg (gt_meas.search.vd_for_phase), with 200-ns runs in
+    to target_deg within 1 deg (gt_meas.search.vd_for_phase), with 150-ns runs in
     out/TAG_NN; the searches run `parallel` at a time. With `nodes`, every run also writes
     those nodes (steer_body). Returns {tag: (vd, phase_deg, runs, folder of the last run)}."""
     from . import benches

@@ -12,8 +12,9 @@ class MeasureError(Exception):
     """A figure cannot be measured: bad input, too few cycles, no signal."""
 
 
-def read_wrdata(path, required_names):
-    """Read `path`; return {name: array} for 'time' and each required name.
+def read_wrdata(path, required_names, scale="time"):
+    """Read `path`; return {name: array} for the scale ('time', or e.g. 'frequency',
+    'v-sweep') and each required name.
 
     Names are matched in lower case.  Raises MeasureError on a missing or
     empty file, a missing or repeated column, a non-numeric token, a ragged
@@ -28,11 +29,11 @@ def read_wrdata(path, required_names):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = lines[0].lower().split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first column is not 'time' (header {lines[0]!r})")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first column is not '{scale}' (header {lines[0]!r})")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column name in header")
-    wanted = ["time"] + [n.lower() for n in required_names if n.lower() != "time"]
+    wanted = [scale] + [n.lower() for n in required_names if n.lower() != scale]
     missing = [n for n in wanted if n not in header]
     if missing:
         raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
@@ -62,5 +63,5 @@ def read_wrdata(path, required_names):
     steps = np.diff(t)
     if (steps <= 0).any():
         k = int(np.argmax(steps <= 0))
-        raise MeasureError(f"{path}: time does not increase at line {k + 3}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {k + 3}")
     return {n: data[:, header.index(n)].copy() for n in wanted}

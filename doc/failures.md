@@ -160,7 +160,8 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     Cause: about 0.24 pF of wiring capacitance across each tank (mostly the MIMs' and straps'
     fringe). Fix: the fixed MIMs 17.7 x 17.7 -> 17.7 x 14.4 um in schematic and layout: 2473 MHz
     extracted at tt; band margins 136 / 79 / 62 MHz at tt / ss_cold / ff_hot (band bench,
-    extracted).
+    extracted). Later 17.7 x 15.3 um, which centres the extracted pair at 2444 MHz at tt (pair
+    bench), once the steering was judged at the band's edges.
 32. **An extracted run took 630 s for 150 ns** (tt, one thread), against 30 s for the schematic.
     Cause: Magic writes one MOSFET a finger, 1,072 in gt_core. Fix: layout/merge.py merges each
     device's fingers (same nets, model, L and finger width) into one instance with w summed and
