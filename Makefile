@@ -1,5 +1,6 @@
 # grip-tandem: build, test and demo targets. `make test` is what CI runs (.ci/run).
 PY      := build/venv/bin/python
+comma   := ,
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -76,3 +77,13 @@ layout:
 .PHONY: layout-plot
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/gt_core.gds doc/gt_core_layout.png
+
+# Full sweeps on the model, once outside CI: the model bench at the three corners (signoff sim,
+# extracted gt_core), then model/sweep.py on each corner's data. Writes doc/sweeps.md and
+# doc/model_phase.png, doc/model_pn.png (generated); a corner that fails is recorded there too.
+.PHONY: sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+sweep: $(PY) layout
+	signoff sim signoff/grip_tandem.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) \
+	  --out build/sweep > build/sweep.log 2>&1; echo "signoff sim exit: $$?"; \
+	$(PY) model/sweep.py $(addprefix build/sweep/spec/model/,$(SWEEP_CORNERS)) --out doc

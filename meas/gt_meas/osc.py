@@ -214,3 +214,42 @@ def settle(t, v1, v2, t_enable, final=SETTLE_FINAL_S, amp_db=SETTLE_AMP_DB,
     times.append(_settled_after(ts, te, ok))
     rel = [float(x - t_enable) for x in times]
     return Settle(max(rel), *rel)
+
+
+SEGMENT_TOL_S = 1e-12   # a segment may end this far past the last sample (time rounding)
+
+
+def segment(t, v1, v2, t0, t1):
+    """The samples of [t0, t1] of a run; a run that does not cover the segment raises."""
+    t = np.asarray(t, dtype=float)
+    if not t0 < t1:
+        raise MeasureError(f"segment {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns: empty")
+    if t0 < t[0] - SEGMENT_TOL_S or t1 > t[-1] + SEGMENT_TOL_S:
+        raise MeasureError(f"segment {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns: the run covers only "
+                           f"{t[0] * 1e9:.2f}-{t[-1] * 1e9:.2f} ns")
+    sel = (t >= t0) & (t <= t1)
+    return t[sel], np.asarray(v1, dtype=float)[sel], np.asarray(v2, dtype=float)[sel]
+
+
+@dataclass
+class Relock:
+    relock_s: float       # from the edge, worst of the criteria
+    settle: Settle        # each criterion, from the edge
+    lock: Lock            # over the segment's last lock window
+    phase_deg: float      # final phase: mean over the segment's last `final` seconds
+
+
+def relock(t, v1, v2, t_edge, t_end, window=LOCK_WINDOW_S, final=SETTLE_FINAL_S,
+           amp_db=SETTLE_AMP_DB, phase_tol=SETTLE_PHASE_DEG, hyst=HYST_V):
+    """Relock after a switch at t_edge (the edge's midpoint), in the segment [t_edge, t_end]
+    of a run: the segment must end locked (lock over its last `window`); the time is settle's,
+    from t_edge, with the final values the means over the segment's last `final` seconds."""
+    ts, a, b = segment(t, v1, v2, t_edge, t_end)
+    lk = lock(ts, a, b, window, hyst)
+    if not lk.locked:
+        raise MeasureError(f"segment {t_edge * 1e9:.2f}-{t_end * 1e9:.2f} ns does not end locked "
+                           f"(period difference {lk.period_diff_rel * 100:.4f} %, "
+                           f"drift {lk.drift_deg:.2f} deg)")
+    s = settle(ts, a, b, t_edge, final, amp_db, phase_tol, hyst)
+    ph = phase(ts, a, b, ts[-1] - final, ts[-1], hyst)[0]
+    return Relock(s.settle_s, s, lk, ph)
