@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """make demo: grip-tandem at typical (tt, 1.8 V, 27 C), wide range, at a few differential tunings.
 
-Runs the whole pair (the schematics of design/) in plain ngspice with the kit's typical models,
-two runs at a time, 150 ns each, and prints each run's locked frequency, phase and least tank
-amplitude over the last 50 ns. Its runs are in build/demo/. It is a demonstration, not a
+Runs the whole pair (gt_core as drawn and extracted by make layout, gt_bias and the buffers'
+schematics) in plain ngspice with the kit's typical models, two runs at a time, 150 ns each,
+and prints each run's locked frequency, phase and least tank amplitude over the last 50 ns. Its runs are in build/demo/. It is a demonstration, not a
 sign-off: `signoff run` (make test) is.
 """
 import sys
@@ -30,7 +30,7 @@ wrdata demo.txt %s
 
 
 def main():
-    out = plain_setup(ROOT / "build" / "demo")
+    out = plain_setup(ROOT / "build" / "demo", extracted=True)
     jobs = []
     for vd in VDS:
         p = {"vd": f"{vd:.6g}", "vt1": "{vdd/2-vd/2}", "vt2": "{vdd/2+vd/2}", "rng": 0}

@@ -17,7 +17,8 @@ the transistors run the same seven points. Runs (cells from the signoff netlist,
                 (with .ac of the tank's impedance), and of a lone res_high_po (the kit's poly
                 resistors must make noise);
   runs   tune   the locked pair at Vd = 0 with both pins at vdd/2 and at vdd/2 -+ 90 mV, then
-                -+ Vd(45 deg)/2 as a first model from those three places it (100 ns, step at
+                -+ Vd(45 deg)/2 as a first model from those three places it, and at -+0.2 and
+                -+0.45 V for the model's sweeps to the fine range's lock edge (100 ns, step at
                 most 10 ps): each core's free-running frequency against its pin, C from it;
          phase  the transistors' phase at Vd = -+40 mV (about 15 deg; run with the first
                 tunings, so a reversed detuning sign is refused before the rest is run), then at
@@ -26,7 +27,7 @@ the transistors run the same seven points. Runs (cells from the signoff netlist,
                 250-300 ns, tt, extracted core); Vd = 0 is the vdd/2 tuning run: seven points;
          dv     as the vdd/2 tuning run with vbv or vbs raised 20 mV at gt_core's port (a bench
                 source): df/dV of the shared bias nets, for their FM noise.
-Two rounds of runs, four ngspice at a time: 8 runs, then 11.
+Two rounds of runs, four ngspice at a time: 8 runs, then 15.
 Writes model_data.json and sweep.csv in $SIGNOFF_DIR (the model's inputs); prints
 phase_err_deg (largest |model - transistors| over the seven points), each point, the model's
 parameters, and pn_1mhz_dbc with its terms (an estimate from .noise at the balance point: ngspice
@@ -52,6 +53,7 @@ OUTS = ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"]
 TANKS = ["xdut.t1p", "xdut.t1n", "xdut.t2p", "xdut.t2n"]
 TUNE_SPAN = 0.09                   # first tunings at vdd/2 -+ 90 mV (Vd up to 0.18 V)
 VD_NEAR = 0.04                     # the nearest phase points, about -+15 deg
+TUNE_FAR = (0.2, 0.45)             # tunings at vdd/2 -+ these, for the sweeps to the lock edges
 PHASES = (-45.0, -30.0, 30.0, 45.0)
 DV_BIAS = 0.02                     # 20 mV on vbv or vbs
 F_OFF = 1e6
@@ -353,6 +355,8 @@ def main():
 
     # round 2: two more tunings, four phase points, the bias nets' df/dV, the noise run
     tunes2 = [("tune_m2", vcm - vd45 / 2), ("tune_p2", vcm + vd45 / 2)]
+    tunes2 += [(f"tune_{s}{k + 3}", vcm + sg * x) for k, x in enumerate(TUNE_FAR)
+               for s, sg in (("m", -1), ("p", 1))]
     vds = [(f"phase_{'m' if ph < 0 else 'p'}{abs(ph):.0f}", mparams.vd_for_phase(p1, ph, "wide"))
            for ph in PHASES]
     jobs = [tune_job(tag, v) for tag, v in tunes2] + [phase_job(tag, vd) for tag, vd in vds]
@@ -372,15 +376,17 @@ def main():
                                      extra=["* tails off (bench source)", "VTOFF vbnoff vss 0"]),
                      ["ls.txt"]))
     folders = run_many(jobs, parallel=4)
+    n = len(tunes2)
+    for (tag, v), f in zip(tunes2, folders[:n]):
+        tuned[tag] = (v, locked(tag, read_run(f, vtf)))
+    points += [(vd, read_run(f)) for (_tag, vd), f in zip(vds, folders[n:n + 4])]
+    dv = {net: locked(f"dv_{net}", read_run(f))
+          for net, f in zip(("vbv", "vbs"), folders[n + 4:n + 6])}
+    nz = folders[n + 6]
     coupler_ls = {"amp_v": amp0, "f_hz": f0, "phi_deg": LS_PHI_DEG}
-    for key, f in (("wide", folders[9]), ("fine", folders[10])):
+    for key, f in (("wide", folders[n + 7]), ("fine", folders[n + 8])):
         y = ls_coupling(f / "ls.txt", amp0, f0)
         coupler_ls[key] = {"yc_re": float(y.real), "yc_im": float(y.imag)}
-    for (tag, v), f in zip(tunes2, folders[:2]):
-        tuned[tag] = (v, locked(tag, read_run(f, vtf)))
-    points += [(vd, read_run(f)) for (_tag, vd), f in zip(vds, folders[2:6])]
-    dv = {net: locked(f"dv_{net}", read_run(f)) for net, f in zip(("vbv", "vbs"), folders[6:8])}
-    nz = folders[8]
 
     # noise data
     def at_mid(name):
@@ -394,9 +400,9 @@ def main():
         raise MeasureError("noise: op.txt holds no rchk_ohm") from None
     kT = 1.380649e-23 * (temp + 273.15)
     k_net = {net: (dv[net]["f_hz"] - f0) / DV_BIAS for net in dv}
-    order = sorted(tuned.values(), key=lambda x: x[0])
-    # df/dvtf at vdd/2: slope of the quadratic through f against the vtf the runs read
-    c2, c1, _c0 = np.polyfit([r["vtf_v"] for _, r in order], [r["f_hz"] for _, r in order], 2)
+    near = [r for v, r in tuned.values() if abs(v - vcm) <= TUNE_SPAN + 1e-9]
+    # df/dvtf at vdd/2: slope of the quadratic through f against the vtf the near runs read
+    c2, c1, _c0 = np.polyfit([r["vtf_v"] for r in near], [r["f_hz"] for r in near], 2)
     k_vtf = float(c1 + 2 * c2 * tuned["tune_0"][1]["vtf_v"])
     noise_data = {
         "f_off_hz": F_OFF, "f0_hz": f0, "amp_v": tuned["tune_0"][1]["amp_v"],

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""make plots: the datasheet's curves, from fresh runs of the whole pair (schematic) at typical
-(tt, 1.8 V, 27 C) in plain ngspice, two at a time; runs in build/plots/. Writes:
+"""make plots: the datasheet's curves, from fresh runs of the whole pair at typical (tt, 1.8 V,
+27 C) in plain ngspice, gt_core extracted (make layout), gt_bias and the buffers schematic, four
+runs at a time; runs in build/plots/. Writes:
   doc/tuning.png   locked frequency against the common mode of the tuning pins (Vd = 0, wide)
-  doc/phase.png    locked phase against Vd in the wide and the fine range (vcm = vdd/2)
   doc/startup.png  a start-up from the enable edge at the Vd of +60 deg (wide, found with
-                   200-ns runs enabled from the start): tank amplitudes and phase
-These PNGs are generated files: this script is their generator.
+                   150-ns runs enabled from the start): tank amplitudes and phase
+(phase against Vd, model and extracted pair: doc/model_phase.png, make sweep). These PNGs are
+generated files: this script is their generator.
 """
 import sys
 from pathlib import Path
@@ -53,44 +54,21 @@ def lock_of(folder):
 
 
 def main():
-    out = plain_setup(ROOT / "build" / "plots")
+    out = plain_setup(ROOT / "build" / "plots", extracted=True)
     vdd = 1.8
     # tuning curve
     vcms = np.linspace(0.0, vdd, 10)
-    folders = run_many([job(out, f"tune_{i}", v, 0.0, 0, body("150n", "80n", "w.txt"))
-                        for i, v in enumerate(vcms)])
+    folders = run_many([job(out, f"tune_{i}", v, 0.0, 0, body("100n", "40n", "w.txt"))
+                        for i, v in enumerate(vcms)], parallel=4)
     f_mhz = [lock_of(f).freq1_hz * 1e-6 for f in folders]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot(vcms, f_mhz, "o-")
     ax.axhspan(2400, 2483.5, color="0.85")
     ax.set_xlabel("tuning common mode (V), Vd = 0")
     ax.set_ylabel("locked frequency (MHz)")
-    ax.set_title("grip-tandem tuning, tt 1.8 V 27 C, schematic", fontsize=9)
+    ax.set_title("grip-tandem tuning, tt 1.8 V 27 C, gt_core extracted", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "tuning.png", dpi=110)
-    # phase against Vd
-    vds = {0: np.linspace(-0.12, 0.12, 9), 1: np.linspace(-0.36, 0.36, 9)}
-    jobs = [job(out, f"ph_{r}_{i}", vdd / 2, vd, r, body("400n", "330n", "w.txt"))
-            for r in (0, 1) for i, vd in enumerate(vds[r])]
-    folders = run_many(jobs)
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    k = 0
-    for r, label in ((0, "wide"), (1, "fine")):
-        pts = []
-        for vd in vds[r]:
-            lk = lock_of(folders[k])
-            k += 1
-            if lk.locked:
-                pts.append((vd * 1e3, lk.phase_deg))
-        ax.plot(*zip(*pts), "o-", label=label)
-    ax.axhline(60, color="0.6", lw=0.8)
-    ax.axhline(-60, color="0.6", lw=0.8)
-    ax.set_xlabel("Vd = vtune2 - vtune1 (mV), vcm = vdd/2")
-    ax.set_ylabel("locked phase (deg)")
-    ax.legend(fontsize=8)
-    ax.set_title("grip-tandem steering, tt 1.8 V 27 C, schematic (locked runs)", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "phase.png", dpi=110)
     # start-up at about +60 deg in the wide range
     vd60 = steer(out, [("vd60", vdd / 2, 0, 60.0)])["vd60"][0]
     (f,) = run_many([job(out, "startup", vdd / 2, vd60, 0,
@@ -110,11 +88,11 @@ def main():
     a2.plot(*zip(*ph))
     a2.set_ylabel("phase (deg)")
     a2.set_xlabel("time (ns); enable edge at 0.15 ns")
-    a1.set_title(f"grip-tandem start-up, Vd = {vd60 * 1e3:.0f} mV (wide), tt, schematic",
+    a1.set_title(f"grip-tandem start-up, Vd = {vd60 * 1e3:.0f} mV (wide), tt, gt_core extracted",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "startup.png", dpi=110)
-    print("wrote doc/tuning.png, doc/phase.png, doc/startup.png")
+    print("wrote doc/tuning.png, doc/startup.png")
     return 0
 
 

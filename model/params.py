@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import vdp
@@ -21,6 +22,7 @@ from . import vdp
 RANGES = ("wide", "fine")
 MIN_FIT_POINTS = 7
 MIN_TUNING_POINTS = 5
+PCHIP_POINTS = 7           # from this many tuning points on, f(v) is PCHIP
 SIGN_DEG = 2.0             # phases beyond this must carry the sign of Vd
 UNLOCKED_ERR_DEG = 90.0    # error of a row the model locks and the transistors do not
 SWEEP_COLUMNS = ("vd_v", "phase_deg", "amp_v", "f_hz", "locked")
@@ -137,11 +139,14 @@ def c_from_f(f, l):
 
 
 def tuning_curve(v_pin, f, min_points=MIN_TUNING_POINTS):
-    """Quadratic f(v) through a core's free-running frequency against its pin; (f, df/dv).
+    """f(v) through a core's free-running frequency against its pin; (f, df/dv), callables.
 
-    Both are numpy.poly1d (callable). A pin that lowers its core's frequency is the wrong
-    detuning sign: ModelError. min_points below 5 only for a first, placing model (3 points
-    leave the quadratic no check).
+    Up to PCHIP_POINTS - 1 points: the least-squares quadratic (numpy.poly1d). From
+    PCHIP_POINTS on (the bench adds tunings far from vdd/2, for the sweeps to the lock edges):
+    the monotone piecewise cubic through the points (scipy's PCHIP), since the two varactor
+    segments give f(v) an S shape that no quadratic follows over the pins' range. A pin that
+    lowers its core's frequency is the wrong detuning sign: ModelError. min_points below 5 only
+    for a first, placing model (3 points leave the quadratic no check).
     """
     v = np.asarray(v_pin, dtype=float)
     f = np.asarray(f, dtype=float)
@@ -156,6 +161,9 @@ def tuning_curve(v_pin, f, min_points=MIN_TUNING_POINTS):
     if np.any(np.diff(f) <= 0):
         raise ModelError("detuning sign: f does not rise with the pin voltage "
                          f"({', '.join(f'{x / 1e6:.1f}' for x in f)} MHz)")
+    if len(v) >= PCHIP_POINTS:
+        curve = PchipInterpolator(v, f, extrapolate=False)
+        return curve, curve.derivative()
     curve = np.poly1d(np.polyfit(v, f, 2))
     slope = curve.deriv()
     if min(slope(v[0]), slope(v[-1])) <= 0:
@@ -173,8 +181,8 @@ class Params:
     r_half: float          # Ohm, series loss of one half inductor
     vcm: float             # V, pins' common mode
     v_span: tuple          # V, pins' range of the tuning data
-    f_of_v: np.poly1d      # Hz, free-running frequency against the pin
-    dfdv: np.poly1d        # Hz/V
+    f_of_v: object         # Hz, free-running frequency against the pin (callable)
+    dfdv: object           # Hz/V (callable)
     f0: float              # Hz, f(vcm)
     amp_vcm: float         # V, the bench's amplitude at vcm (the cubic's fit range)
     a: float               # S

@@ -88,6 +88,23 @@ def test_tuning_curve():
     assert slope(1.3) == pytest.approx(250e6 - 2 * 60e6 * 0.4, rel=1e-9)    # 202 MHz/V
 
 
+def test_tuning_curve_pchip_from_seven_points():
+    # an S-shaped f(v) = 2444 MHz + 200 MHz tanh(2.5 (v - 0.9)): slope 500 MHz/V at 0.9 V;
+    # nine points from 0.45 to 1.35 V; PCHIP passes through them and keeps the slope's sign
+    v = np.array([0.45, 0.6, 0.75, 0.84, 0.9, 0.96, 1.05, 1.2, 1.35])
+    fs = 2444e6 + 200e6 * np.tanh(2.5 * (v - 0.9))
+    f, slope = tuning_curve(v, fs)
+    assert np.allclose(f(v), fs, rtol=0, atol=1.0)
+    assert slope(0.9) == pytest.approx(500e6, rel=0.03)
+    x = np.linspace(0.45, 1.35, 181)
+    assert np.all(slope(x) > 0)
+    assert f(0.3) != f(0.3)                         # no extrapolation: NaN outside the data
+    bad = fs.copy()
+    bad[6] = bad[5] - 1e5
+    with pytest.raises(ModelError, match="detuning sign"):
+        tuning_curve(v, bad)
+
+
 def test_tuning_curve_refuses_falling_f():
     with pytest.raises(ModelError, match="detuning sign"):
         tuning_curve(VP, FP[::-1])

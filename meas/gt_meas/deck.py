@@ -176,16 +176,21 @@ def band_cms(out):
     return find_band_cms(run_f, vdd)
 
 
-def plain_setup(out, temp=27, vdd=1.8):
+def plain_setup(out, temp=27, vdd=1.8, extracted=False):
     """Outside signoff (make demo, make plots): a typical-corner header with the kit's combined
-    models, the cells' schematics and a .spiceinit in `out`, exported as signoff would."""
+    models, the cells (schematics, or with extracted the drawn gt_core as make layout writes
+    it: build/layout/gt_core.spice) and a .spiceinit in `out`, exported as signoff would."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "header.spice").write_text(f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt\n"
                                       f".temp {temp}\n.param vdd={vdd}\n")
-    (out / "cells.spice").write_text("".join(
-        f".include {ROOT}/design/{c}.spice\n" for c in LISTED))
+    cells = {c: ROOT / "design" / f"{c}.spice" for c in LISTED}
+    if extracted:
+        cells["gt_core"] = ROOT / "build" / "layout" / "gt_core.spice"
+        if not cells["gt_core"].exists():
+            raise MeasureError(f"{cells['gt_core']}: no extracted gt_core (run make layout)")
+    (out / "cells.spice").write_text("".join(f".include {f}\n" for f in cells.values()))
     (out / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     os.environ.update(SIGNOFF_HEADER=str(out / "header.spice"), SIGNOFF_VDD=str(vdd),
                       SIGNOFF_NETLIST=str(out / "cells.spice"), SPICE_USERINIT_DIR=str(out),

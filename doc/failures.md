@@ -216,3 +216,37 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     the patch was made, so its context no longer matched; and the fault had no build step, so
     its layout half would not have reached the extracted core. Fix: the patch made again from
     the current files, with build = "make layout".
+39. **The model's fine range was off by two at ss_cold** (model bench, first version): with the
+    coupling admittance from an ac run at the tank common mode, the model put the fine range's
+    sensitivity ratio at 0.80 at ss_cold against the fine bench's 0.41 (0.32 against 0.25 at
+    tt). Cause: at ss_cold the switch's channel at vdd/2 leaves the pfet off and the nfet
+    0.2 V of overdrive at rest; the tank's swing on the switch terminals (about 0.65 V) turns
+    both on for much of each cycle, so the small-signal admittance at rest is not the one the
+    pair sees. Fix: the coupling admittance from a large-signal run, the four tank nodes forced
+    with the pair's own swing and core 2 leading by 30 deg, tails off; Yc = (I2 e^{-j phi} -
+    I1) / (2 j A sin phi). Rc fine: 709 Ohm (ss_cold), 412 (tt), 314 (ff_hot); ratios 0.38,
+    0.24, 0.21 against the fine bench's 0.41, 0.25, 0.20. The wide path is resistors: within
+    1 % of the ac figure.
+40. **A range switch overstresses gt_bias's range decode** (found by the stress bench's new
+    range-switch run, R13). When rbb rises, XNO1's gate-drain charge lifts the node between
+    XNO1 and XNO2 (held only by the W = 2 XNO2) to 2.27 V at ff_hot (2.05 V gate-source of XNO2
+    at tt); ni1 does the same at the other edge, and the rb, rbb buffers themselves overshoot
+    vdd by 20 and 39 mV at the edge (their inputs' edges through Cgd). The enable-edge runs never
+    switch the range, so the stress row never saw it. Tried: one header pfet on enbd feeding a
+    rail with 2 pF and a bleeder for both NORs, no series pfet on enbd: the inner nodes go,
+    2.03 V is left (rbb's own overshoot). Open: own row switch_bias_device_voltage, pending.
+41. **A low-pass on vbv and vbs for phase noise** (R12), two attempts on a copy of gt_bias, not
+    installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz (tt), with
+    df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt 1: a
+    pfet across the filter resistor as the start-up bypass on vbs: at vdd/2 it has almost no
+    overdrive (22 uA at 0.85 V, W = 80, tt), and the port sat near 0.1 V for 300 ns. Attempt 2:
+    the regulators drive inner nodes, 150 kOhm into the ports with 9 pF of MIM on vbv (the core's
+    24 pF on vbs), an nfet bypass on vbs (W = 160) and a pfet on vbv, closed in power-down and
+    for 160-250 ns after enable by an RC timer: noise at 1 MHz 24-27 dB lower at every corner,
+    start-up at Vd = 0 unchanged (144.9 ns at ss_cold), but behind the filter the vbv loop lost
+    the core's 2 kOhm series zero (3 deg of margin; a 1 k + 9 pF series RC on the inner node
+    restored 56-60 deg), and the bypass gate bpn dips 1.6 mV below vss as the bypass opens
+    (1.9816 V at ff_hot). Even installed, the tuning net's own term (vtf, the pin's 5 kOhm
+    driver and the divider: -111.8 to -113.3 dBc/Hz) keeps the sum near -111 dBc/Hz, so the
+    stretch row needs the tuning path's noise lowered too (a larger vtf filter inside the drawn
+    core, which slows the tuning response and start-up).
