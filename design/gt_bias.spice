@@ -125,52 +125,73 @@ XSHB hb enbd vbb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 
 *---------------------------------------------------------------- range decode
 * switch gates at vss in power-down and the hold-off (gate and channel near 0 V), then
-*   rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); pfets L = 0.25
-* range buffered twice, ~50 ohm: the NOR inputs take XNI1/XNO1's channel charge as their
-*   drains swing at the release (the 1 kOhm pin went 0.2 mV past the rail)
-* pin decap: rb's 5 GHz ripple reached the pin through XRBP/XRBN's gates (8 uV past the rail)
+*   rangei = range (fine: nfets on), rangeb = not range (wide: pfets off); pfets L >= 0.25
+* logic on soft rails vdl, vsl ~50 mV inside vdd, vss (bias followers, no current in
+*   power-down): a logic node is never on a supply rail, so an edge's kick of a few mV takes
+*   no device past vdd; no stacks (a floating stack node went 0.29 V past vdd); the drivers on
+*   the supply rails, their outputs held inside by XRLI, XRLB (design failures)
+* pin decap: 0.5 pF, the pin's load as before
 XCRG range vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XRBP rb range vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XRBN rb range vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XBBP rbb rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XBBN rbb rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* rb, rbb held inside the rails: the NORs' 5 GHz ripple (~90 uV through XNI1/XNO1's channels,
-*   ff_hot) took the node on a rail past it (design failures)
-* 5 uA sourced into the low node and sunk from the high one, diode-steered: ~0.5 mV (low)
-*   and ~1.5 mV (high) inside the rails, nothing in power-down
-* the off diode shields the node from the mirrors' gate edges (a cascoded source and sink on
-*   each node: the idle one's channel kicked it 0.18 mV past vdd)
-* source: p1g mirror, 5 uA
-XRSO so p1f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* steering diodes, least size: little load on rb, rbb
-XDSA rb rb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDSB rbb rbb so vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink on vbn, 1/1080 of the tails: lives as long as the tails and their ripple
-XRSK sk vbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDKA rb rb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDKB rbb rbb sk vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate filters, 186 k and ~60 fF (tau ~12 ns): offsets outlast the ripple at disable, the
-*   source is up before the sink at enable, the tails' RF stays off the sink
+* pin filter: 60 k, ~70 fF (tau ~4 ns): slow edges into the logic
+XRRF range rf vss sky130_fd_pr__res_high_po w=0.35 l=64
+XCRF rf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* vsl: nfet follower on n1 (1/4 of MN1, ~5 uA less its 50 mV degeneration) into 8 k
+* n1 filter, 186 k and ~60 fF: n1's start-up steps stay off vsl
+XRNF n1 n1f vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCNF n1f vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* under a cascode (gate at vdd): fsd one Vth inside vdd in power-down, where n1 dips below vss
+*   at the enable edge (XFSL's drain on vdd: 1.98001 V)
+XFSC vdd vdd fsd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSL fsd n1f vsl vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSL vsl vss vss sky130_fd_pr__res_high_po w=1 l=23.7
+* decap 2 pF: an edge's charge moves the rail by a few mV
+XCSLa vsl vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+XCSLb vsl vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+* vdl: pfet follower on p1f (1/20 of MP1) from 8 k; its gate falling pulls vdl inward
+* p1f: p1g filtered, 186 k and ~60 fF
 XRPF p1g p1f vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCPF p1f vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRNF vbn vbf vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCNF vbf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* rangei = nor(rb, enbd) = range and not enbd
-* XNI2 W=2: slow charge of the core's 1 pF, so ni1 barely sags into rb
-* XNI1 wide: at W=8/8, XNI2's gate charge at disable lifted ni1 past vdd through XNI1
-* XNI4 W=0.5: slow fall of rangei at disable (its gate-drain charge reached rb)
-XNI1 ni1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XNI2 rangei enbd ni1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI3 rangei rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNI4 rangei enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* rangeb = nor(rbb, enbd) = not range and not enbd, sized as rangei's
-XNO1 nb1 rbb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XNO2 rangeb enbd nb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO3 rangeb rbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNO4 rangeb enbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bleeders to vbs: each drive net 15-30 mV inside the rails (20 uA through the on driver; XNI3,
-*   XNO3 at W=1 for the low side), so the gates' RF ripple (a few mV with the core's 1 pF
-*   decaps) never takes a driver past the supply
+* over a cascode (gate at vss): fdd one Vth above vss in power-down
+XFDL fdd p1f vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFDC vss vss fdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDL vdd vdl vss sky130_fd_pr__res_high_po w=1 l=23.7
+XCDLa vdl vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+XCDLb vdl vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+* rb = not range; W 2/0.5: threshold near mid-supply at ss_cold (1/0.5 at L=0.5: +20 ns)
+XAP rb rf vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAN rb rf vsl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 50 fF: ~3 ns edge
+XCA rb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* enbd filter, 186 k and ~60 fF: enbd's 8 mV step at the enable edge, through the enable
+*   nfets' channels, took vsl and yi 50 uV below vss while vdl sat at vdd; 60 k passed
+*   enbd's 18 uV overshoot (ss_cold) to the enable nfets' gates (6 uV past vdd)
+XREF enbd enf vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCEF enf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* yi = nor(rb, enbd), yb = nor(range, enbd): pseudo-nmos, no stack
+* pull-up: p1f mirror, ~3 uA, off in power-down (yi held low by enbd, no current)
+XYIP yi p1f vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYIA yi rb vsl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable nfets least size: little channel charge from enf
+XYIB yi enf vsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XYBP yb p1f vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYBA yb rf vsl vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XYBB yb enf vsl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xi = not yi, xb = not yb; 50 fF each: ~3 ns edges into the drivers
+XXIP xi yi vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXIN xi yi vsl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCXI xi vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XXBP xb yb vdl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXBN xb yb vsl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCXB xb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* drivers: rangei = not xi, rangeb = not xb
+* pfet W=2: slow charge of the core's 1 pF; nfet W=1 the low side
+XDIP rangei xi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDIN rangei xi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDBP rangeb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDBN rangeb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bleeders to vbs: each drive net 15-30 mV inside the rails (20 uA through the on driver), so
+*   the gates' RF ripple (a few mV with the core's 1 pF decaps) never takes a driver past the
+*   supply
 XRLI rangei vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 XRLB rangeb vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 

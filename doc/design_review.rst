@@ -22,7 +22,7 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - high
      - Varactor gates AC-coupled through MIM and biased from gt_bias (vbv, vbs); the fine
        branch AC-coupled so the switch channel sits at vdd/2 (see S2).
-     - bench stress; own row device_voltage (stress.vox_max_v <= 1.98 V), every corner
+     - bench stress; own row device_voltage (stress.vox_core_v <= 1.98 V), every corner
    * - R2
      - Lopsided fine branch (Rf then TG) puts 58 fF more on one tank: -16.6 MHz, -9 deg in the
        fine range at Vd = 0, in every mismatch sample.
@@ -37,15 +37,19 @@ the fix, and the test or run that covers it. "Open" means listed in signoff/pend
      - The circuit fault ties the slipped gate to vss (the switch's pfet gates, fine branch stuck
        on); once gt_core is drawn each circuit fault becomes one patch to schematic and layout
        script with build = "make layout".
-     - signoff's faults check: tg_pfet_gate_to_vss fails fine_sensitivity; the detuning-sign and
-       layout faults are open (signoff/pending)
+     - signoff's faults check: tg_pfet_gate_to_vss fails fine_sensitivity, detuning_sign (the
+       two cores' tuning nets swapped in schematic and layout) fails model_agreement;
+       signoff/gt_core.toml: fault_layout_mim fails lvs
    * - R4
      - The model would take the drawn coupling resistance and a small-signal C, missing the
        corners' +-11 % poly spread: 5-8 deg of model error at two corners.
      - high
-     - Model bench to measure the coupler's path resistance at the tank common mode and C from
-       the locked frequency.
-     - open: the model and its bench are a later step (signoff/pending)
+     - The model bench measures the coupling admittance at each corner (ac at the tank common
+       mode, and with the tanks forced at the pair's own swing, which the model takes: the
+       switch is not linear, design failures 39), C from the locked frequency at five tunings,
+       the pair's cubic from a DC sweep and the tank loss from ac.
+     - model bench; row model_agreement (<= 5 deg over seven points within +-45 deg, extracted
+       pair), every corner; tests/test_model_*.py
    * - R5
      - Blind bisection of the wide bench leaves 12-18 % of the lock range unresolved and can
        report 55-58 deg for a pair that locks to 88 deg.
@@ -144,16 +148,22 @@ the schematic. The build that followed (this one) answers each case as below.
      - Phase noise set by the bias nets (about -102 dBc/Hz at 1 MHz by hand, against the stretch
        row's -112).
      - high (stretch row)
-     - Not built yet: the model's Leeson estimate with FM from every bias and tuning net comes
-       with the model.
-     - open (signoff/pending): model bench's pn_1mhz_dbc
+     - The model's estimate adds FM from vbv, vbs (shared) and each core's vtf: .noise of the
+       net times its df/dV, measured (vbv, vbs raised 20 mV at gt_core's port; vtf from the
+       tunings): -96 to -98 dBc/Hz, vbv and vbs dominant. The low-pass on vbv and vbs is not
+       installed (two attempts, design failures 41); vtf alone gives -112 to -113.
+     - model bench's pn_1mhz_dbc (stretch row, missed) with each term; open in signoff/pending
+       (R12)
    * - R13
      - Range switching while running: no bench changes range with the pair locked; the datasheet's
        switching limit was taken from a wrong ratio.
      - medium
-     - Not built yet: a range-switching bench with a row on its relock time comes with the model's
-       issue.
-     - open (signoff/pending)
+     - The stress bench switches range both ways while the pair runs (wide to fine at the Vd of
+       +60 deg, back to wide 100 ns later): relock within 13-33 ns. The run found gt_bias's range
+       decode kicked past vdd at the switch (2.22 V at ff_hot, design failures 40).
+     - own rows range_relock (<= 250 ns) and switch_bias_device_voltage (<= 1.98 V, open in
+       signoff/pending), every corner; the datasheet's switching limit asin(sens_ratio) from the
+       fine bench
    * - R14
      - CI time: about 89 transient runs a corner and the faults; extracted runs are slower.
      - medium

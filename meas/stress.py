@@ -10,7 +10,8 @@ Runs, enabled from the start with the 1 mV tank imbalance (100 ns: the swing is 
     run: a whole run of commit 21029c0 ran both at every corner, and each -60 run's worst pair
     was the +60 run's device in the other core, within 3.5 mV (at most 1.566 V, ff_hot).
 and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide and fine, 200 ns,
-with the start-up bench's edge, imbalance and tank noise.
+with the start-up bench's edge, imbalance and tank noise; and two to power-down while running
+(en falls at 80 ns, 260 ns), Vd = 0 at vdd/2, wide and fine.
 Then range switching while the pair runs (design review R13): one 400-ns run at the Vd of +60 deg
 in the wide range, enabled from the start in the wide range; the range pin (its PWL source in
 place of pair_tb.inc's vrng line, 100 ps edges, through the pin's 1 kOhm) goes to fine at 150 ns
@@ -29,7 +30,8 @@ benches/stress_pairs.txt (gate-source, gate-drain, drain-source of the varactors
 switches, divider switches, cross-coupled pairs, tails and buffer devices), over every run with
 the switch run, and of every MOSFET of gt_bias (read from design/gt_bias.spice) over the wake
 runs, and where each occurs; vox_bias_sw_v, gt_bias's over the switch run; vox_max_v, the largest
-of the three; the steered runs' phases; relock_wf_ns, relock_fw_ns, relock_ns (the larger),
+of them all; vox_off_v, every device's (core, buffers, gt_bias) over the power-down runs; the
+steered runs' phases; relock_wf_ns, relock_fw_ns, relock_ns (the larger),
 phase_fine_sw_deg and phase_wide_sw_deg (the fine and the last segment's final phases).
 Exits non-zero on any failed simulation or measurement, a steered run that is not locked, or a
 switch segment that does not end locked.
@@ -57,14 +59,21 @@ inz1 xdut.t1p xdut.t1n dc 0 trrandom(2 50p 0 0.74u 0)
 inz2 xdut.t2p xdut.t2n dc 0 trrandom(2 50p 0 0.74u 0)"""
 
 
-def body(nodes, name, wake=False):
+# to power-down while running: en falls at 80 ns (100 ps edge); 180 ns more for the biases'
+# collapse and the hold-off's return (enbd rises about 100 ns after the edge)
+OFF = "ven en_src 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)"
+
+
+def body(nodes, name, wake=False, off=False):
     cols = " ".join(f"v({n})" for n in nodes)
-    return f"""{WAKE if wake else "ven en_src 0 {vdd}"}
+    drive = WAKE if wake else OFF if off else "ven en_src 0 {vdd}"
+    stop = "200n" if wake else "260n" if off else "100n"
+    return f"""{drive}
 .ic v(xdut.t1p)={{vdd+0.5m}} v(xdut.t1n)={{vdd-0.5m}} v(xdut.t2p)={{vdd+0.5m}} v(xdut.t2n)={{vdd-0.5m}}
 .control
 setseed 11
 save {" ".join(nodes)}
-tran 5p {"200n" if wake else "100n"} 0 5p
+tran 5p {stop} 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
@@ -139,10 +148,10 @@ def switch(path, t_sw1=T_SW1, t_sw2=T_SW2, t_end=T_SW_END, edge=SW_EDGE_S):
     return figs, (lk0, wf, fw)
 
 
-def job(out, tag, vt1, vt2, rng, nodes, wake=False):
+def job(out, tag, vt1, vt2, rng, nodes, wake=False, off=False):
     p = {"vt1": vt1, "vt2": vt2, "rng": rng}
     name = f"stress_{tag}.txt"
-    return (out / tag, pair_deck(f"stress {tag}", p, body(nodes, name, wake)), [name])
+    return (out / tag, pair_deck(f"stress {tag}", p, body(nodes, name, wake, off)), [name])
 
 
 def main():
@@ -162,7 +171,9 @@ def main():
     jobs = [job(out, "lo_w", 0, 0, 0, nodes), job(out, "hi_w", "{vdd}", "{vdd}", 0, nodes),
             job(out, "lo_f", 0, 0, 1, nodes), job(out, "hi_f", "{vdd}", "{vdd}", 1, nodes),
             job(out, "wake_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, True),
-            job(out, "wake_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, True)]
+            job(out, "wake_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, True),
+            job(out, "off_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, off=True),
+            job(out, "off_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, off=True)]
 
     def wide_then_switch():
         found_w = steer(out, [spec_w], 1, nodes)
@@ -200,6 +211,13 @@ def main():
     sw_file = sw / "stress_sw_w.txt"
     files.append(sw_file)
     wakes = [f for f in files if f.stem.startswith("stress_wake_")]
+    offs = [f for f in files if f.stem.startswith("stress_off_")]
+    if len(offs) != 2:
+        raise MeasureError(f"{len(offs)} power-down runs, expected 2")
+    # the power-down runs have a figure of their own, over every device of core, buffers and bias
+    [(_n, v_oc)], (run_o, a_o, b_o) = benches.stress(out, files=offs, pairs=pairs)
+    [(_n, v_ob)], (run_p, a_p, b_p) = benches.stress(out, files=offs, pairs=bias)
+    files = [f for f in files if f not in offs]
     [(_n, v_core)], (run_c, a_c, b_c) = benches.stress(out, files=files, pairs=pairs)
     [(_n, v_bias)], (run_b, a_b, b_b) = benches.stress(out, files=wakes, pairs=bias)
     # gt_bias in the switch run (its range decode switches twice), a figure of its own
@@ -210,7 +228,10 @@ def main():
     print(f"vox_core_v = {v_core:.5g}")
     print(f"vox_bias_v = {v_bias:.5g}")
     print(f"vox_bias_sw_v = {v_bsw:.5g}")
-    print(f"vox_max_v = {max(v_core, v_bias, v_bsw):.5g}")
+    print(f"# power-down runs: core and buffers {v_oc:.4f} V ({run_o[len('stress_'):]}: {a_o} - "
+          f"{b_o}), gt_bias {v_ob:.4f} V ({run_p[len('stress_'):]}: {a_p} - {b_p})")
+    print(f"vox_off_v = {max(v_oc, v_ob):.5g}")
+    print(f"vox_max_v = {max(v_core, v_bias, v_bsw, v_oc, v_ob):.5g}")
     return 0
 
 
