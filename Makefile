@@ -85,7 +85,13 @@ layout-plot: layout
 # doc/model_phase.png, doc/model_pn.png (generated); a corner that fails is recorded there too.
 .PHONY: sweep
 SWEEP_CORNERS := tt ss_cold ff_hot
+# each core's device offset for the mismatch draws: sigma of the offset row's 30 samples at tt
+# (0.29 deg in the fine range, Delta f_L 181.6 MHz: 0.65 MHz a core)
+SIGMA_F0 := 6.5e5
+SIGMA_F0_SOURCE := from the offset row's 30 samples at tt, signoff run of commit 3221838
 sweep: $(PY) layout
 	signoff sim signoff/grip_tandem.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) \
 	  --out build/sweep > build/sweep.log 2>&1; echo "signoff sim exit: $$?"; \
-	$(PY) model/sweep.py $(addprefix build/sweep/spec/model/,$(SWEEP_CORNERS)) --out doc
+	$(PY) model/sweep.py $(addprefix build/sweep/spec/model/,$(SWEEP_CORNERS)) --out doc \
+	  --run "signoff sim of bench model, commit $$(git rev-parse --short HEAD)" \
+	  --sigma-f0-hz $(SIGMA_F0) --sigma-f0-source "$(SIGMA_F0_SOURCE)"

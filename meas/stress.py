@@ -12,18 +12,20 @@ Runs, enabled from the start with the 1 mV tank imbalance (100 ns: the swing is 
 and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide and fine, 200 ns,
 with the start-up bench's edge, imbalance and tank noise; and two to power-down while running
 (en falls at 80 ns, 260 ns), Vd = 0 at vdd/2, wide and fine.
-Then range switching while the pair runs (design review R13): one 400-ns run at the Vd of +60 deg
+Then range switching while the pair runs (design review R13): one 440-ns run at the Vd of +60 deg
 in the wide range, enabled from the start in the wide range; the range pin (its PWL source in
 place of pair_tb.inc's vrng line, 100 ps edges, through the pin's 1 kOhm) goes to fine at 150 ns
-and back to wide at 250 ns (edge midpoints), so one run switches both ways: wide to fine from
+and back to wide at 290 ns (edge midpoints), so one run switches both ways: wide to fine from
 +60 deg, fine to wide from the fine range's phase at that Vd (sin(phase_fine) = sens_ratio *
 sin(60 deg), about 13 deg at tt). Each segment must end locked over its last 50 ns. Relock time
 (osc.relock): from the edge's midpoint to both output amplitudes within 1 dB and the phase within
 5 deg of the segment's final value (its last 20 ns), to stay. Why these times (extracted core,
 tt): the first wide segment settles within 0.05 deg by 110 ns; the fine one relocks in 16 ns and
-is within 0.02 deg of final 35 ns after its edge; back in wide the phase relocks in 14 ns but
-overshoots by 0.7 deg and creeps back over about 80 ns (drift 0.64 deg over 300-350 ns, 0.05 deg
-over 350-400 ns), so that segment runs 150 ns. The run saves the stress nodes and gt_bias's from
+is within 0.02 deg of final 35 ns after its edge (at ss_cold, with the range decode's slower
+edges, a 100-ns fine segment still drifted 1.04 deg over its last 50 ns: it runs 140 ns); back
+in wide the phase relocks in 14 ns but
+overshoots by 0.7 deg and creeps back over about 80 ns (drift 0.64 deg over 50-100 ns after the
+edge, 0.05 deg over 100-150 ns), so that segment runs 150 ns. The run saves the stress nodes and gt_bias's from
 t = 0.
 Prints vox_core_v and vox_bias_v, the largest |v(a) - v(b)| over the terminal pairs of
 benches/stress_pairs.txt (gate-source, gate-drain, drain-source of the varactors, coupling
@@ -82,8 +84,10 @@ wrdata {name} {cols}
 
 
 # range switch run: wide, fine from T_SW1, wide again from T_SW2 (edge midpoints), to T_SW_END;
-# the last segment is 150 ns: back in wide, the phase's slow tail drifts 0.64 deg over 300-350 ns
-T_SW1, T_SW2, T_SW_END = 150e-9, 250e-9, 400e-9
+# the fine segment is 140 ns (at 100 ns it drifted 1.04 deg over its last 50 ns at ss_cold, the
+# decode's slower edges); the last is 150 ns: back in wide, the phase's slow tail drifts 0.64 deg
+# over 50-100 ns after the edge (tt)
+T_SW1, T_SW2, T_SW_END = 150e-9, 290e-9, 440e-9
 SW_EDGE_S = 100e-12
 RANGE_LINE = re.compile(r"^vrng\s+rng_src\s+0\s+\{rng\*vdd\}\s*$", re.M)
 SWITCH_BODY = """ven en_src 0 {vdd}

@@ -91,8 +91,9 @@ def corner_sections(p, nd, args, curves):
 
     md += ["### Offset at Vd = 0 over mismatch", "",
            f"{args.draws} model draws (seed {SEED}) a row; each core's device offset has "
-           f"sigma_f0 = {args.sigma_f0_hz / 1e6:.3g} MHz, an input of this script (not "
-           "measured), and its inductor sigma_l (w0 / sqrt(1 + dL), g_l / (1 + dL)).", ""]
+           f"sigma_f0 = {args.sigma_f0_hz / 1e6:.3g} MHz, an input of this script "
+           f"({args.sigma_f0_source}), and its inductor sigma_l (w0 / sqrt(1 + dL), "
+           "g_l / (1 + dL)).", ""]
     rows = []
     for r in RANGES:
         for s in SIGMA_L:
@@ -176,6 +177,8 @@ def main(argv=None):
                     help="device part of each core's free-running offset (input)")
     ap.add_argument("--draws", type=int, default=1000, help="model draws a mismatch row")
     ap.add_argument("--run", default="model/sweep.py", help="the run that made the inputs")
+    ap.add_argument("--sigma-f0-source", default="not measured",
+                    help="where the sigma_f0 figure comes from, for the record")
     args = ap.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -27,7 +27,7 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 | gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider (opened in power-down) and filter |
 | gt_coupler | design/gt_coupler.spice | per path: Rw = 900 Ohm; fine branch Rf/2 - Cs - TG - Cs - Rf/2, symmetric about the TG, AC-coupled so the switch channel sits at vdd/2; decaps on the switch gate drives |
 | gt_core | design/gt_core.spice, layout/gt_core.tcl | two gt_osc and one gt_coupler: the drawn cell (Magic), simulated extracted |
-| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode; vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators |
+| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode (on soft rails inside the supplies); vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators |
 | gt_buf | design/gt_buf.spice | differential nfet_01v8 source follower, 1.5 mA a side |
 | gt_ind | design/gt_ind.spice | lumped centre-tapped tank inductor, 2 x 1 nH, Q = 10 at 2.4 GHz (outside the drawn core) |
 | gt_pair | design/gt_pair.spice | the IP top, with estimated wire loads outside the drawn core |
@@ -76,9 +76,11 @@ layout fault caught); the switch fault is caught by fine_sensitivity.
 
 On a fresh machine with the tools below, from the project's root:
 
-    make demo    # the pair at typical: locked frequency, phase and amplitude at a few Vd
+    make demo    # the pair at typical, gt_core extracted: frequency, phase, amplitude at a few Vd
     make layout  # gt_core in Magic: build/layout/gt_core.gds and the extracted netlist
     make test    # what CI runs: the unit tests, the layout, then `signoff run` on each configuration
+    make sweep   # outside CI: the model bench at three corners, then the model's full sweeps
+    make plots   # outside CI: the datasheet's tuning and start-up curves (extracted core)
 
 `make test` makes a Python venv under build/ (numpy, scipy, matplotlib, pytest) on first use;
 `.ci/run` installs the same and then calls `make test`.
@@ -96,14 +98,20 @@ that failed stands in signoff/pending, which `make test` prints.
   shared drive (pair_tb.inc), the stress bench's terminal-pair list, each block's design bench
   (blocks/), and the crossings' configuration (crossings/, `make crossings`, outside CI).
 - meas/: measurement code (gt_meas: waveform reader, oscillator measures, edge and band-edge
-  searches, deck building) and the command benches wide.py, startup.py and stress.py.
+  searches, deck building) and the command benches wide.py, startup.py, stress.py (device
+  voltages, range switching, power-down) and model.py (the model against the extracted pair).
+- model/: the pair's model (numpy, scipy): vdp.py (the coupled van der Pol locked states),
+  params.py (parameters from the model bench's block runs, the comparison), noise.py (Leeson and
+  the bias and tuning nets' FM), sweep.py (`make sweep`).
 - layout/: gt_core.tcl (the drawn cell: core 1 | coupler | core 2, core 2 the same cell
   mirrored, bias rails and ports), one script a block (gt_osc.tcl, gt_coupler.tcl), merge.py
   (the extracted netlist with each device's fingers merged: the one simulated) and plot.py (the
   layout picture).
 - signoff/: grip_tandem.toml (kind models: every row, with gt_core extracted), gt_core.toml (kind
   analog: DRC, LVS, extraction and the layout's symmetry row), their locked limits, and pending.
-- tests/: unit tests of the measurement code; tests/faults/: the planted faults.
+- tests/: unit tests of the measurement code and the model (inputs in tests/cases/);
+  tests/faults/: the planted faults.
 - doc/: design_review.rst (the plan's review and the test that covers each case), failures.md
-  (each design failure with cause and fix), datasheet.md with its plots (made by `make plots`),
-  crossings.md (made by `make crossings`).
+  (each design failure with cause and fix), datasheet.md with its plots (`make plots`, `make
+  sweep`, `make layout-plot`), sweeps.md (made by `make sweep`), crossings.md (made by `make
+  crossings`).

@@ -227,14 +227,20 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     I1) / (2 j A sin phi). Rc fine: 709 Ohm (ss_cold), 412 (tt), 314 (ff_hot); ratios 0.38,
     0.24, 0.21 against the fine bench's 0.41, 0.25, 0.20. The wide path is resistors: within
     1 % of the ac figure.
-40. **A range switch overstresses gt_bias's range decode** (found by the stress bench's new
-    range-switch run, R13). When rbb rises, XNO1's gate-drain charge lifts the node between
-    XNO1 and XNO2 (held only by the W = 2 XNO2) to 2.27 V at ff_hot (2.05 V gate-source of XNO2
-    at tt); ni1 does the same at the other edge, and the rb, rbb buffers themselves overshoot
-    vdd by 20 and 39 mV at the edge (their inputs' edges through Cgd). The enable-edge runs never
-    switch the range, so the stress row never saw it. Tried: one header pfet on enbd feeding a
-    rail with 2 pF and a bleeder for both NORs, no series pfet on enbd: the inner nodes go,
-    2.03 V is left (rbb's own overshoot). Open: own row switch_bias_device_voltage, pending.
+40. **A range switch overstressed gt_bias's range decode** (found by the stress bench's new
+    range-switch run, R13): 2.27 V at ff_hot, 2.05 V at tt. Cause: a floating node in each NOR's
+    pfet stack (nb1, ni1), held only by the W = 2 pfet on enbd, was kicked past vdd by the other
+    pfet's gate-drain charge, and each rail-level node (rb, rbb) was kicked past its rail by its
+    inverter's input edge (20 and 39 mV). The enable-edge runs never switch the range, so the
+    stress row never saw it. Tried: one header pfet feeding both NORs' pull-ups from a decapped
+    rail: the inner nodes go, 2.029 V is left (rbb's own overshoot), and that rail went 70 uV
+    below vss at the enable edge. Fix: the decode's logic on soft rails vsl and vdl, about
+    45 mV inside vss and vdd, from an nfet follower on n1 and a pfet follower on p1 (each under
+    a cascode, into 8 kOhm and 2 pF; no current in power-down); pseudo-nmos NORs (no stack); a
+    60 kOhm, 70 fF pin filter and 50 fF on each logic node; the drivers on the supply rails. The
+    logic nodes stay at least 34 mV inside the rails; the drive nets switch 3-13 ns later, so
+    the range-switch run's fine segment went from 100 to 140 ns (at ss_cold it drifted 1.04 deg
+    over its last 50 ns). It leaves a fault at the disable edge (42).
 41. **A low-pass on vbv and vbs for phase noise** (R12), two attempts on a copy of gt_bias, not
     installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz (tt), with
     df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt 1: a
@@ -250,3 +256,15 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     driver and the divider: -111.8 to -113.3 dBc/Hz) keeps the sum near -111 dBc/Hz, so the
     stretch row needs the tuning path's noise lowered too (a larger vtf filter inside the drawn
     core, which slows the tuning response and start-up).
+42. **The range decode's switch gates go past the rails at the disable edge** (the stress
+    bench's power-down runs, added with the new decode): when en falls while the pair runs, the
+    decode pulls the switch gates to vss only when enbd rises, 78 ns (ff_hot) to over 180 ns
+    (ss_cold) after the edge, and by then vbs and the soft rails have collapsed onto the
+    supplies; the late edges then push nodes past a rail: rangeb 2.5 mV below vss at ff_hot in
+    the fine range (1.9825 V), yb 4.5 mV above vdd at tt (1.8045 V), 8 mV at ss_cold. Tried on a
+    copy: an nfet follower on enb to raise the NORs' enable early (at ss_cold it reaches only
+    0.64 V: 1.62035 V); a pull-down on the hold-off's delay node from pdg, so enbd rises 8.5-37 ns
+    after the edge (clears every disable case, but pdg's 50 mV dip at the enable edge takes the
+    node 83 uV below vss); the same with pdg filtered (186 kOhm, 60 fF): every case clear but
+    ss_cold's wide range, 1.62167 V, as the filtered gate reaches only 0.85 V there. Open: own
+    row disable_device_voltage, pending. Untried: a wider pull-down under the filtered gate.
