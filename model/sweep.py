@@ -43,6 +43,17 @@ def table(head, rows):
     return out + [""]
 
 
+def edge_or_span(p, r):
+    """(|Vd| the sweep runs to, its label): the lock edge, or where the tuning data end when
+    the edge lies beyond them (the sweep then stops there and says so)."""
+    try:
+        e = lock_edge_vd(p, r)
+        return e, f"+-{e:.4f}"
+    except ModelError:
+        span = 2.0 * min(p.vcm - p.v_span[0], p.v_span[1] - p.vcm)
+        return span * (1 - 1e-9), f"beyond +-{span:.3f} (the tuning data's end)"
+
+
 def corner_sections(p, nd, args, curves):
     """Markdown lines of one corner; fills curves (plot data)."""
     md = [f"## {p.corner}", ""]
@@ -53,14 +64,14 @@ def corner_sections(p, nd, args, curves):
     md += table(["range", "g_l (mS)", "yc (mS)", "Rc (Ohm)", "dfl (MHz)", "edge Vd (V)"],
                 [[r, f"{p.g_l[r] * 1e3:.4f}",
                   f"{p.yc[r].real * 1e3:.4f} {p.yc[r].imag * 1e3:+.4f}j", f"{p.rc(r):.1f}",
-                  f"{p.dfl[r] / 1e6:.2f}", f"+-{lock_edge_vd(p, r):.4f}"] for r in RANGES])
+                  f"{p.dfl[r] / 1e6:.2f}", edge_or_span(p, r)[1]] for r in RANGES])
 
     md += ["### Phase and amplitude against Vd", "",
            "Equations 2 and 15 (real coupling), and the four-equation system with the complex "
            "yc (vdp.locked_state: A1, A2 and its phase).", ""]
     rows = []
     for r in RANGES:
-        edge = lock_edge_vd(p, r)
+        edge = edge_or_span(p, r)[0]
         vd = np.linspace(-edge, edge, GRID)
         curves.setdefault("phase", []).append(
             (p.corner, r, vd, np.array([predict(p, x, r)["phase_deg"] for x in vd])))

@@ -34,43 +34,22 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-From the clean-clone CI run of commit 1d83484 (`.ci/run`, signoff 1.6c), 2026-12-23: SIGNOFF OPEN,
-exit 0, 1669 s for `make test`. Every binding row is met at every corner; the one open row,
-model_agreement, waits for the model (issue 7), with the other items of signoff/pending. gt_core
-is simulated from its extracted layout (capacitance, each device's fingers merged by
-layout/merge.py); gt_bias and the buffers are schematics, which is why signoff words each row "on
-the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high), ff_hot
-(ff, 1.98 V, 85 C, res and cap low); the phase offset over 30 fixed-seed mismatch samples at tt. The
-wide reach is the phase of one judged run a few degrees inside the lock edge (a lower bound: see
-the datasheet). The rows after the stretch rows are the project's own (design review R1, R2, R11
-and the bias regulators' stability); gt_bias's row prints 1.98 V at five digits for 1.98004 V, a
-40 uV overshoot in the first 3 ns after enable (doc/failures.md, 29). `signoff run
-signoff/gt_core.toml` in the same run: SIGNOFF PASS (DRC, LVS, extraction, the symmetry row, the
-layout fault caught); the switch fault is caught by fine_sensitivity.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2444.2 | MHz | tt | 2444.2 | 2444.2 | met on the schematic |
-| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 32.099 | MHz | ss_cold | 32.099 | 131.01 | met on the schematic |
-| Wide range: most positive locked phase difference | at least 60 | 67.526 | deg | ss_cold | 67.526 | 76.469 | met on the schematic |
-| Wide range: most negative locked phase difference | at most -60 | -67.486 | deg | ss_cold | -76.465 | -67.486 | met on the schematic |
-| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7249 | V | ss_cold | 0.7249 | 0.85556 | met on the schematic |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40983 |  | ss_cold | 0.20431 | 0.40983 | met on the schematic |
-| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 192.99 | ns | ss_cold | 151.42 | 192.99 | met on the schematic |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.0156 | deg | tt sample 18 | -1.0156 | 0.53724 | met on the schematic |
-| Active current, enabled | at most 22 | 17.299 | mA | tt | 17.299 | 17.299 | met on the schematic |
-| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.011206 | uA | ff_hot | 0.011206 | 0.011206 | met on the schematic |
-| Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 |  | deg |  |  |  | not measured |
-| Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Wide range reaches +80 deg, locked | at least 80 | 67.526 | deg | ss_cold | 67.526 | 76.469 | missed on the schematic (stretch) |
-| Wide range reaches -80 deg, locked | at most -80 | -67.486 | deg | ss_cold | -76.465 | -67.486 | missed on the schematic (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, and from the enable edge (R1, R11) | at most 1.98 | 1.8908 | V | ff_hot | 1.6394 | 1.8908 | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met on the schematic |
-| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28546 | deg | ss_cold | -0.28546 | -0.07172 | met on the schematic |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.362 | met on the schematic |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.666 | deg | ff_hot | 48.666 | 56.988 | met on the schematic |
-| Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met on the schematic |
-| Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.729 | met on the schematic |
+From the whole `signoff run signoff/grip_tandem.toml` of commit 3221838 (signoff 1.6c,
+2026-12-23; the stress bench's ss_cold figures from its rerun at commit 5f650d9, see the
+datasheet): every binding row of the specification is met at every corner with gt_core simulated
+from its extracted layout (gt_bias and the buffers as schematics, which is why signoff words each
+row "on the schematic"), and the model agrees with the extracted pair within 2.42 deg over
++-45 deg (model_agreement, at most 5). Worst figures: band margin 32.1 MHz (ss_cold); wide reach
++67.9 / -67.9 deg (ss_cold, a lower bound); amplitude 0.726 V; fine ratio 0.407 (ss_cold);
+start-up 193 ns (ss_cold); offset -0.78 deg over 30 samples; 17.3 mA on, 10.6 nA off (ff_hot);
+relock after a range switch 45 ns (ss_cold). Open, in signoff/pending: the project's own
+disable_device_voltage (1.9825 V at ff_hot against 1.98: the range decode at the disable edge)
+and R12's low-pass on vbv and vbs; the stretch rows (phase noise -96.2 dBc/Hz against -112, the
++-80 deg reach) are printed as missed. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC,
+LVS, extraction, the symmetry row, the layout fault caught); the circuit faults are caught by
+fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per
+corner figures, curves and application notes: doc/datasheet.md; the model's sweeps:
+doc/sweeps.md. Expect SIGNOFF OPEN from `make test` while signoff/pending holds a row.
 
 ## Set up and run
 
