@@ -159,11 +159,13 @@ the schematic. The build that followed (this one) answers each case as below.
        switching limit was taken from a wrong ratio.
      - medium
      - The stress bench switches range both ways while the pair runs (wide to fine at the Vd of
-       +60 deg, back to wide 100 ns later): relock within 13-33 ns. The run found gt_bias's range
-       decode kicked past vdd at the switch (2.22 V at ff_hot, design failures 40).
-     - own rows range_relock (<= 250 ns) and switch_bias_device_voltage (<= 1.98 V, open in
-       signoff/pending), every corner; the datasheet's switching limit asin(sens_ratio) from the
-       fine bench
+       +60 deg, back to wide 140 ns later): relock within 15-45 ns. The run found gt_bias's range
+       decode kicked past vdd at the switch (2.22 V at ff_hot), mended by a decode on soft rails
+       (design failures 40); its power-down runs then found the new decode 2.5 mV past vss at
+       the disable edge (1.9825 V at ff_hot, design failures 42).
+     - own rows range_relock (<= 250 ns), switch_bias_device_voltage and disable_device_voltage
+       (<= 1.98 V; the latter open in signoff/pending), every corner; the datasheet's switching
+       limit asin(sens_ratio) from the fine bench
    * - R14
      - CI time: about 89 transient runs a corner and the faults; extracted runs are slower.
      - medium
