@@ -1,5 +1,4 @@
 """Phase noise (model/noise.py): Leeson and FM terms against values worked out here."""
-import copy
 import sys
 from pathlib import Path
 
@@ -7,20 +6,14 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import ModelError, load_data, params_from_data  # noqa: E402
+from conftest import mutate  # noqa: E402
+
+from model import ModelError  # noqa: E402
 from model.noise import fm_dbc, leeson_dbc, phase_noise, tank_figures  # noqa: E402
 
-DATA = Path(__file__).resolve().parent / "cases" / "model_data_tt.json"
 
 
-@pytest.fixture(scope="module")
-def data():
-    return load_data(DATA)
-
-
-@pytest.fixture(scope="module")
-def p(data):
-    return params_from_data(data)
+# fixtures data, p: tests/conftest.py (the synthetic tt corner)
 
 
 def test_leeson_hand_value():
@@ -66,17 +59,7 @@ def test_phase_noise_of_the_case(p, data):
                                                                                  abs=2e-3)
 
 
-def _mutate(nd, path, value):
-    d = copy.deepcopy(nd)
-    node = d
-    parts = path.split(".")
-    for k in parts[:-1]:
-        node = node[k]
-    if value is KeyError:
-        del node[parts[-1]]
-    else:
-        node[parts[-1]] = value
-    return d
+_mutate = mutate
 
 
 @pytest.mark.parametrize("ratio", [0.0, 0.5, 1.3])

@@ -2,7 +2,6 @@
 (model/params.py), on the synthetic tt corner in tests/cases/model_data_tt.json:
 a = 25 mS, b = 8 mS/V^2, g_l = 4 mS (wide), 4.02 mS (fine), yc wide 1/1800 + j0.02 mS,
 fine 2.3 + j0.3 mS, f(v) = 2444 MHz + 250 MHz/V (v - 0.9) - 60 MHz/V^2 (v - 0.9)^2."""
-import copy
 import dataclasses
 import math
 import sys
@@ -13,6 +12,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from conftest import mutate  # noqa: E402
+
 from model import vdp  # noqa: E402
 from model.params import (ModelError, Sweep, c_from_f, check_detuning_sign,  # noqa: E402
                           fit_cubic, l_matching_for, load_data, lock_edge_vd,
@@ -20,18 +21,10 @@ from model.params import (ModelError, Sweep, c_from_f, check_detuning_sign,  # n
                           read_sweep, tank_loss, tuning_curve, vd_for_phase)
 
 CASES = Path(__file__).resolve().parent / "cases"
-DATA = CASES / "model_data_tt.json"
 HEADER = "vd_v,phase_deg,amp_v,f_hz,locked"
 
 
-@pytest.fixture(scope="module")
-def data():
-    return load_data(DATA)
-
-
-@pytest.fixture(scope="module")
-def p(data):
-    return params_from_data(data)
+# fixtures data, p: tests/conftest.py (the synthetic tt corner)
 
 
 # fit_cubic
@@ -156,19 +149,7 @@ def test_params_from_data(p):
     assert all(isinstance(v, float) for v in s.values())
 
 
-def _mutate(data, path, value):
-    d = copy.deepcopy(data)
-    node = d
-    parts = path.split(".")
-    for k in parts[:-1]:
-        node = node[k]
-    if value is KeyError:
-        del node[parts[-1]]
-    elif callable(value):
-        node[parts[-1]] = value(node[parts[-1]])
-    else:
-        node[parts[-1]] = value
-    return d
+_mutate = mutate
 
 
 @pytest.mark.parametrize("path,value", [
