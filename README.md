@@ -34,9 +34,8 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-From the whole `signoff run signoff/grip_tandem.toml` of commit 3221838 (signoff 1.6c,
-2026-12-23; the stress bench's ss_cold figures from its rerun at commit 5f650d9, see the
-datasheet): every binding row of the specification is met at every corner with gt_core simulated
+From the clean-clone CI of commit a45b4e7 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF OPEN,
+exit 0, 926 s for `make test`, 15.7 min for the whole of `.ci/run`): every binding row of the specification is met at every corner with gt_core simulated
 from its extracted layout (gt_bias and the buffers as schematics, which is why signoff words each
 row "on the schematic"), and the model agrees with the extracted pair within 2.42 deg over
 +-45 deg (model_agreement, at most 5). Worst figures: band margin 32.1 MHz (ss_cold); wide reach

@@ -41,11 +41,8 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 
 ## Performance
 
-From the whole `signoff run signoff/grip_tandem.toml` of commit 3221838 (signoff 1.6c,
-2026-12-23), except the stress bench's rows, which come from that run at tt and ff_hot and from
-`signoff sim ... stress --corner ss_cold,tt` of commit 5f650d9 (the range-switch run's fine
-segment lengthened from 100 to 140 ns: in the first run it drifted 1.04 deg at ss_cold and the
-bench stopped); tt figures of both runs agree. gt_core extracted, gt_bias and the buffers
+From the clean-clone CI of commit a45b4e7 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF OPEN,
+exit 0, 926 s for `make test`). gt_core extracted, gt_bias and the buffers
 schematic ("extracted" below; signoff words these "on the schematic"); the phase offset over 30
 fixed-seed mismatch samples at tt. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
 cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row is met at every corner;
@@ -58,7 +55,7 @@ the open row is the project's own disable_device_voltage (see "Limits and open i
 | Wide range: most positive locked phase difference | at least 60 | 67.943 | deg | ss_cold | 67.943 | 76.052 | met (extracted) |
 | Wide range: most negative locked phase difference | at most -60 | -67.85 | deg | ss_cold | -76.05 | -67.85 | met (extracted) |
 | Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.72569 | V | ss_cold | 0.72569 | 0.85816 | met (extracted) |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40736 |  | ss_cold | 0.20373 | 0.40736 | met (extracted) |
+| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40737 |  | ss_cold | 0.20373 | 0.40737 | met (extracted) |
 | Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 193.41 | ns | ss_cold | 150.64 | 193.41 | met (extracted) |
 | Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -0.77734 | deg | tt sample 12 | -0.77734 | 0.34494 | met (extracted), 30 samples |
 | Active current, enabled | at most 22 | 17.324 | mA | tt | 17.324 | 17.324 | met (extracted) |
@@ -71,14 +68,14 @@ the open row is the project's own disable_device_voltage (see "Limits and open i
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device through a range switch each way while the pair runs (R13) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.9825 | V | ff_hot | 1.6281 | 1.9825 | missed (extracted), open |
-| Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.422 | ns | ss_cold | 21.161 | 45.422 | met (extracted) |
+| Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.422 | ns | ss_cold | 21.234 | 45.422 | met (extracted) |
 | Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28479 | deg | ss_cold | -0.28479 | -0.071545 | met (extracted) |
 | Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.361 | met (extracted) |
 | Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.64 | deg | ff_hot | 48.64 | 56.974 | met (extracted) |
 | Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met (extracted) |
 | Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.73 | met (extracted) |
 
-Figures per corner (extracted, same runs):
+Figures per corner (extracted, same run):
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
