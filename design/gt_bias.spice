@@ -189,9 +189,9 @@ XDIP rangei xi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 p
 XDIN rangei xi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDBP rangeb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDBN rangeb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bleeders to vbs: each drive net 15-30 mV inside the rails (20 uA through the on driver), so
-*   the gates' RF ripple (a few mV with the core's 1 pF decaps) never takes a driver past the
-*   supply
+* bleeders to vbs: each drive net 12-15 mV inside vss and ~50 mV inside vdd (through the on
+*   driver; harness runs of the decode), so the gates' RF ripple (a few mV with the core's 1 pF
+*   decaps) never takes a driver past the supply
 XRLI rangei vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 XRLB rangeb vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
 

@@ -184,7 +184,7 @@ def main():
         (folder,) = run_many([switch_job(out, found_w["p60_w"][0], vcm, wake_nodes)], 1)
         return found_w, folder
 
-    # the two searches (one thread each; the wide one, then the switch run) and the six fixed
+    # the two searches (one thread each; the wide one, then the switch run) and the eight fixed
     # runs (two at a time) side by side
     with ThreadPoolExecutor(max_workers=3) as ex:
         wide = ex.submit(wide_then_switch)

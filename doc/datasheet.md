@@ -128,16 +128,17 @@ relocks to the fine range's smaller phase, sin(phase_fine) = r sin(phase_wide), 
 fine range's sensitivity ratio; going back, it relocks to the wide phase at that Vd. The stress
 bench switches at the Vd of +60 deg (wide), to fine and back 100 ns later, at every corner
 (extracted): wide to fine 15-45 ns, fine to wide 20-25 ns, worst at ss_cold (the project's row holds it under 250 ns). The phase starts to move 4-8 ns after the edge (the range decode), so
-allow about 40 ns.
+allow about 50 ns.
 
 Switching from fine to wide stays locked only if the wide range has a locked state at that Vd:
 sin(phase_fine) < r. The largest fine-range phase from which you can switch to wide is therefore
 asin(r): 14.5 deg at tt, 24.0 deg at ss_cold and 11.8 deg at ff_hot (r from the fine bench at vcm = vdd/2, extracted). Above it the pair slips
 cycles in the wide range; bring |Vd| down first, or switch at a smaller phase.
 
-Note: the range-switch run also found gt_bias's range decode kicked past vdd at each switch
-(2.22 V gate-source at ff_hot, 2.05 V at tt, against the project's 1.98 V device limit); this is
-open (signoff/pending: switch_bias_device_voltage).
+No device exceeds 1.98 V through a switch (switch_bias_device_voltage). The first build's range
+decode did (2.22 V at ff_hot); its present one sits on soft rails inside the supplies, which
+makes its edges 3-13 ns slower. At the disable edge it still goes 2.5 mV past vss at ff_hot (see
+"Limits and open items").
 
 ### Inductor matching
 

@@ -268,3 +268,10 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     node 83 uV below vss); the same with pdg filtered (186 kOhm, 60 fF): every case clear but
     ss_cold's wide range, 1.62167 V, as the filtered gate reaches only 0.85 V there. Open: own
     row disable_device_voltage, pending. Untried: a wider pull-down under the filtered gate.
+43. **The model's sweeps stopped short of the lock edges** (make sweep, first runs): the model
+    bench's tunings spanned only vdd/2 -+ 90 mV, enough for the +-45 deg comparison but not for
+    the wide range's edge (Vd about 170 mV) nor the fine range's (0.45-0.9 V), and a quadratic
+    f(v) cannot follow the two varactor segments' S-shaped curve over the pins' range. Fix: four
+    more tunings at vdd/2 -+ 0.2 and -+ 0.45 V, and a monotone piecewise cubic (PCHIP) through
+    every tuning from seven points on; where an edge still lies beyond the data (the fine range
+    at ff_hot) the sweep stops at the data's end and says so.
