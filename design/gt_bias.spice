@@ -108,6 +108,14 @@ XDB vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21
 * enc delayed by res_high_po x MIM (tracks the switch terminals' bias RC), then inverted
 XRD enc ndl vss sky130_fd_pr__res_high_po w=0.35 l=195
 XCD ndl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* disable: pdg pulls ndl down, so enbd rises 16-64 ns after en falls, not 78 ns (ff_hot) to
+*   over 180 ns (ss_cold): the decode lowers the switch gates while vbs and its soft rails
+*   still hold every node inside the rails (after their collapse: 2.5 mV past; design failures)
+* gate filter, 186 k and ~60 fF: pdg's 50 mV dip at the enable edge took ndl 80 uV below vss
+* W/L 8/0.15: ndl's fall in time at ss_cold, where pdf reaches only ~0.85 V (2/0.25: 80 ns)
+XRPD pdg pdf vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCPD pdf vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XNDL ndl pdf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XIDP enbd ndl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIDN enbd ndl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bleeders: enbd ~10 mV inside vdd in the hold-off (slow ndl edge on XIDP's gate),

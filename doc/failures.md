@@ -266,8 +266,13 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     0.64 V: 1.62035 V); a pull-down on the hold-off's delay node from pdg, so enbd rises 8.5-37 ns
     after the edge (clears every disable case, but pdg's 50 mV dip at the enable edge takes the
     node 83 uV below vss); the same with pdg filtered (186 kOhm, 60 fF): every case clear but
-    ss_cold's wide range, 1.62167 V, as the filtered gate reaches only 0.85 V there. Open: own
-    row disable_device_voltage, pending. Untried: a wider pull-down under the filtered gate.
+    ss_cold's wide range, 1.62167 V, as the filtered gate reaches only 0.85 V there. Fix (fourth
+    attempt): the same pull-down, W/L 2/0.25 -> 8/0.15 under the filtered gate: enbd rises 16,
+    28 and 64 ns after the edge (ff_hot, tt, ss_cold), the switch gates are at vss 26-85 ns after
+    it, and no gt_bias node passes a rail by more than 40 uV in any power-down, wake or switch
+    run (harness runs of the stress bench's decks, extracted core); disable_device_voltage 1.98 V
+    at ff_hot (stress bench). Start-up at ss_cold 193.4 -> 195.6 ns (startup bench): the filtered
+    gate holds ndl back for a few ns after enable.
 43. **The model's sweeps stopped short of the lock edges** (make sweep, first runs): the model
     bench's tunings spanned only vdd/2 -+ 90 mV, enough for the +-45 deg comparison but not for
     the wide range's edge (Vd about 170 mV) nor the fine range's (0.45-0.9 V), and a quadratic
