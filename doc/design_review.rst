@@ -151,7 +151,9 @@ the schematic. The build that followed (this one) answers each case as below.
      - The model's estimate adds FM from vbv, vbs (shared) and each core's vtf: .noise of the
        net times its df/dV, measured (vbv, vbs raised 20 mV at gt_core's port; vtf from the
        tunings): -96 to -98 dBc/Hz, vbv and vbs dominant. The low-pass on vbv and vbs is not
-       installed (two attempts, design failures 41); vtf alone gives -112 to -113.
+       installed: three attempts (design failures 41) were 24-27 dB quieter, but the switched
+       start-up bypass kicked the ports as it opened and the start-up bench's steered runs no
+       longer ended locked at tt and ss_cold; vtf alone gives -112 to -113.
      - model bench's pn_1mhz_dbc (stretch row, missed) with each term; open in signoff/pending
        (R12)
    * - R13
@@ -162,10 +164,12 @@ the schematic. The build that followed (this one) answers each case as below.
        +60 deg, back to wide 140 ns later): relock within 15-45 ns. The run found gt_bias's range
        decode kicked past vdd at the switch (2.22 V at ff_hot), mended by a decode on soft rails
        (design failures 40); its power-down runs then found the new decode 2.5 mV past vss at
-       the disable edge (1.9825 V at ff_hot, design failures 42).
+       the disable edge (1.9825 V at ff_hot), mended by pulling the hold-off's delay node down
+       at disable, so the decode lowers the switch gates before vbs collapses (1.98 V at ff_hot,
+       design failures 42).
      - own rows range_relock (<= 250 ns), switch_bias_device_voltage and disable_device_voltage
-       (<= 1.98 V; the latter open in signoff/pending), every corner; the datasheet's switching
-       limit asin(sens_ratio) from the fine bench
+       (<= 1.98 V), every corner; the datasheet's switching limit asin(sens_ratio) from the fine
+       bench
    * - R14
      - CI time: about 89 transient runs a corner and the faults; extracted runs are slower.
      - medium

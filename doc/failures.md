@@ -241,9 +241,9 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     logic nodes stay at least 34 mV inside the rails; the drive nets switch 3-13 ns later, so
     the range-switch run's fine segment went from 100 to 140 ns (at ss_cold it drifted 1.04 deg
     over its last 50 ns). It leaves a fault at the disable edge (42).
-41. **A low-pass on vbv and vbs for phase noise** (R12), two attempts on a copy of gt_bias, not
-    installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz (tt), with
-    df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt 1: a
+41. **A low-pass on vbv and vbs for phase noise** (R12), three attempts on a copy of gt_bias,
+    not installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz (tt),
+    with df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt 1: a
     pfet across the filter resistor as the start-up bypass on vbs: at vdd/2 it has almost no
     overdrive (22 uA at 0.85 V, W = 80, tt), and the port sat near 0.1 V for 300 ns. Attempt 2:
     the regulators drive inner nodes, 150 kOhm into the ports with 9 pF of MIM on vbv (the core's
@@ -252,10 +252,28 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     start-up at Vd = 0 unchanged (144.9 ns at ss_cold), but behind the filter the vbv loop lost
     the core's 2 kOhm series zero (3 deg of margin; a 1 k + 9 pF series RC on the inner node
     restored 56-60 deg), and the bypass gate bpn dips 1.6 mV below vss as the bypass opens
-    (1.9816 V at ff_hot). Even installed, the tuning net's own term (vtf, the pin's 5 kOhm
-    driver and the divider: -111.8 to -113.3 dBc/Hz) keeps the sum near -111 dBc/Hz, so the
-    stretch row needs the tuning path's noise lowered too (a larger vtf filter inside the drawn
-    core, which slows the tuning response and start-up).
+    (1.9816 V at ff_hot). Attempt 3: the same with the bypass gate behind 20 kOhm and the disable
+    fix of note 42: the loops meet their rows (bias_loop bench: phase margin 56.5-59.9 deg on
+    vbv, 65.5-66.5 on vbs; gain margin at least 13.5 dB), but the startup bench's steered runs
+    (+60 deg, wide) no longer end locked at tt and ss_cold: phase drift over the last 50 ns 1.13
+    and 1.72 deg against the bench's 1 deg (0.91 and 0.86 deg without the filter). As the bypass
+    opens, its channel charge kicks vbs by -7 mV and vbv by +6.5 mV (tt); the phase is still
+    creeping back in the lock window, and each port's residue decays only with the filter's
+    3.6 us. Opening earlier (timer 560 -> 310 kOhm) left
+    ss_cold at 1.38 deg: there the ports are still 20-25 mV short of the regulators when the
+    bypass opens (the nfet at vdd/2 has about 0.1 V of overdrive at 1.62 V, -20 C); half-width
+    bypasses, for half the kick, ended that run at 39.7 deg instead of 60 (vbv's port 36 mV
+    short). The stress bench at ff_hot also failed bias_device_voltage (1.9804 V: the vbv bypass
+    gate 0.43 mV below vss) and disable_device_voltage (1.9852 V: the vbs bypass driver's cascode
+    node 5.2 mV below vss at the disable edge); and the inner node vbsr, without the port's
+    24 pF, collapses before the bypass closes, so the range decode's pin filter went 9.6 mV below
+    vss (runs: signoff sim of the startup and stress benches on the copy, and scratch reruns of
+    their decks). What the start-up row needs from a switched bypass: each port within about
+    1 mV of its regulator when the bypass opens, and under 1 mV of kick, at every corner; an
+    nfet at vdd/2 cannot give that at ss_cold. Even so the tuning net's own term (vtf, the pin's
+    5 kOhm driver and the divider: -111.8 to -113.3 dBc/Hz) would keep the sum near -111 dBc/Hz,
+    so the stretch row needs the tuning path's noise lowered too (a larger vtf filter inside the
+    drawn core, which slows the tuning response and start-up). R12 stays open.
 42. **The range decode's switch gates go past the rails at the disable edge** (the stress
     bench's power-down runs, added with the new decode): when en falls while the pair runs, the
     decode pulls the switch gates to vss only when enbd rises, 78 ns (ff_hot) to over 180 ns
