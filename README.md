@@ -34,21 +34,22 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-From the clean-clone CI of commit a45b4e7 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF OPEN,
-exit 0, 926 s for `make test`, 15.7 min for the whole of `.ci/run`): every binding row of the specification is met at every corner with gt_core simulated
-from its extracted layout (gt_bias and the buffers as schematics, which is why signoff words each
-row "on the schematic"), and the model agrees with the extracted pair within 2.42 deg over
-+-45 deg (model_agreement, at most 5). Worst figures: band margin 32.1 MHz (ss_cold); wide reach
-+67.9 / -67.9 deg (ss_cold, a lower bound); amplitude 0.726 V; fine ratio 0.407 (ss_cold);
-start-up 193 ns (ss_cold); offset -0.78 deg over 30 samples; 17.3 mA on, 10.6 nA off (ff_hot);
-relock after a range switch 45 ns (ss_cold). Open, in signoff/pending: the project's own
-disable_device_voltage (1.9825 V at ff_hot against 1.98: the range decode at the disable edge)
-and R12's low-pass on vbv and vbs; the stretch rows (phase noise -96.2 dBc/Hz against -112, the
-+-80 deg reach) are printed as missed. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC,
-LVS, extraction, the symmetry row, the layout fault caught); the circuit faults are caught by
-fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per
-corner figures, curves and application notes: doc/datasheet.md; the model's sweeps:
-doc/sweeps.md. Expect SIGNOFF OPEN from `make test` while signoff/pending holds a row.
+From the clean-clone CI of commit fe3b0b9 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
+0, 932 s for `make test`, 15.8 min for the whole of `.ci/run`): every binding row of the
+specification is met at every corner with gt_core simulated from its extracted layout (gt_bias and
+the buffers as schematics, which is why signoff words each row "on the schematic"), and the model
+agrees with the extracted pair within 2.42 deg over +-45 deg (model_agreement, at most 5). Worst
+figures: band margin 32.1 MHz (ss_cold); wide reach +67.9 / -67.9 deg (ss_cold, a lower bound);
+amplitude 0.726 V; fine ratio 0.407 (ss_cold); start-up 196 ns (ss_cold); offset -0.95 deg over 30
+samples; 17.3 mA on, 10.6 nA off (ff_hot); relock after a range switch 45 ns (ss_cold); every row of
+the project's own is met too. Open, in signoff/pending: design review R12's low-pass on vbv and vbs
+(three attempts, not installed: its start-up bypass broke the start-up bench's lock; design
+failures, 41); the stretch rows (phase noise -96.2 dBc/Hz against -112, the +-80 deg reach) are
+printed as missed. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, the
+symmetry row, the layout fault caught); the circuit faults are caught by fine_sensitivity
+(tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per corner figures,
+curves and application notes are in the datasheet; the full sweeps in the model's sweeps (both under
+doc/). signoff/pending, which `make test` prints, lists what is not yet built or met.
 
 ## Set up and run
 

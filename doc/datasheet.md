@@ -41,12 +41,12 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 
 ## Performance
 
-From the clean-clone CI of commit a45b4e7 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF OPEN,
-exit 0, 926 s for `make test`). gt_core extracted, gt_bias and the buffers
+From the clean-clone CI of commit fe3b0b9 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS,
+exit 0, 932 s for `make test`). gt_core extracted, gt_bias and the buffers
 schematic ("extracted" below; signoff words these "on the schematic"); the phase offset over 30
 fixed-seed mismatch samples at tt. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
-cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row is met at every corner;
-the open row is the project's own disable_device_voltage (see "Limits and open items").
+cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row and every row of the
+project's own is met at every corner; the stretch rows are missed (see "Limits and open items").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,20 +56,20 @@ the open row is the project's own disable_device_voltage (see "Limits and open i
 | Wide range: most negative locked phase difference | at most -60 | -67.85 | deg | ss_cold | -76.05 | -67.85 | met (extracted) |
 | Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.72569 | V | ss_cold | 0.72569 | 0.85816 | met (extracted) |
 | Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40737 |  | ss_cold | 0.20373 | 0.40737 | met (extracted) |
-| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 193.41 | ns | ss_cold | 150.64 | 193.41 | met (extracted) |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -0.77734 | deg | tt sample 12 | -0.77734 | 0.34494 | met (extracted), 30 samples |
+| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 195.63 | ns | ss_cold | 148.84 | 195.63 | met (extracted) |
+| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -0.95358 | deg | tt sample 6 | -0.95358 | 0.50115 | met (extracted), 30 samples |
 | Active current, enabled | at most 22 | 17.324 | mA | tt | 17.324 | 17.324 | met (extracted) |
 | Power-down current, disabled, fast corner at 85 C | at most 1 | 0.010559 | uA | ff_hot | 0.010559 | 0.010559 | met (extracted) |
 | Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 | 2.423 | deg | ss_cold | 0.6672 | 2.423 | met (model against extracted) |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 | -96.2 | dBc/Hz | ff_hot | -98.47 | -96.2 | missed (model) (stretch) |
 | Wide range reaches +80 deg, locked | at least 80 | 67.943 | deg | ss_cold | 67.943 | 76.052 | missed (extracted) (stretch) |
 | Wide range reaches -80 deg, locked | at most -80 | -67.85 | deg | ss_cold | -76.05 | -67.85 | missed (extracted) (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8908 | V | ff_hot | 1.6386 | 1.8908 | met (extracted) |
+| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8953 | V | ff_hot | 1.6386 | 1.8953 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device through a range switch each way while the pair runs (R13) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
-| Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.9825 | V | ff_hot | 1.6281 | 1.9825 | missed (extracted), open |
+| Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.422 | ns | ss_cold | 21.234 | 45.422 | met (extracted) |
-| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28479 | deg | ss_cold | -0.28479 | -0.071545 | met (extracted) |
+| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28479 | deg | ss_cold | -0.28479 | -0.071546 | met (extracted) |
 | Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.361 | met (extracted) |
 | Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.64 | deg | ff_hot | 48.64 | 56.974 | met (extracted) |
 | Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met (extracted) |
@@ -83,14 +83,14 @@ Figures per corner (extracted, same run):
 | wide reach at 2400 / 2483.5 MHz, + side (deg, at Vd mV) | 76.1 at 158 / 82.2 at 182 | 73.7 at 151 / 67.9 at 215 | 75.7 at 183 / 80.5 at 175 | wide |
 | least tank amplitude near the lock edges (V) | 0.789 | 0.726 | 0.858 | wide |
 | Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 138 / 157 | 135 / 197 | 164 / 152 | startup |
-| start-up, worst run (ns) | 174 (2400, +60) | 193 (2483.5, +60) | 151 (2483.5, +60) | startup |
+| start-up, worst run (ns) | 173 (2400, +60) | 196 (2483.5, +60) | 149 (2483.5, +60) | startup |
 | phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r | 0.360 / 0.090, 0.251 | 0.359 / 0.146, 0.407 | 0.336 / 0.068, 0.204 | fine |
 | relock after a range switch, wide to fine / fine to wide (ns) | 25.0 / 20.2 | 45.4 / 25.2 | 15.4 / 21.2 | stress |
 | fine-range phase at the Vd of +60 deg wide (deg) | 13.2 | 21.6 | 10.6 | stress |
 
 The wide reach is the phase of one judged run at the predicted lock edge (at 0.95 of it where
 that run slipped): a lower bound; the edge lies a few degrees beyond. The model puts the wide
-lock edge at Vd = +-167 mV at vdd/2 (tt; doc/sweeps.md).
+lock edge at Vd = +-167 mV at vdd/2 (tt; the model's sweeps).
 
 
 ## Curves
@@ -99,7 +99,7 @@ lock edge at Vd = +-167 mV at vdd/2 (tt; doc/sweeps.md).
 
 Phase against Vd at the pins' common mode vdd/2: the model (lines, wide solid and fine dashed,
 to each range's lock edge) and the extracted pair's seven points in the wide range (circles),
-tt, ss_cold and ff_hot (make sweep, from the model bench of commit 5f650d9, doc/sweeps.md).
+tt, ss_cold and ff_hot (make sweep, from the model bench of commit 5f650d9; the model's sweeps).
 
 ![tuning](tuning.png)
 
@@ -117,7 +117,7 @@ plots, commit 2bcef00).
 Phase noise against offset, the model's estimate: Leeson's tank term for the two locked cores
 and the FM of vbv, vbs and the tuning nets, each from .noise at the pair's balance point times
 its measured df/dV (ngspice has no periodic noise analysis, so this is an estimate; make sweep,
-from the model bench of commit 5f650d9, doc/sweeps.md).
+from the model bench of commit 5f650d9; the model's sweeps).
 
 ## Application notes
 
@@ -137,8 +137,8 @@ cycles in the wide range; bring |Vd| down first, or switch at a smaller phase.
 
 No device exceeds 1.98 V through a switch (switch_bias_device_voltage). The first build's range
 decode did (2.22 V at ff_hot); its present one sits on soft rails inside the supplies, which
-makes its edges 3-13 ns slower. At the disable edge it still goes 2.5 mV past vss at ff_hot (see
-"Limits and open items").
+makes its edges 3-13 ns slower. When en falls while the pair runs, the decode lowers the switch
+gates before vbs collapses, and no device exceeds 1.98 V there either (disable_device_voltage).
 
 ### Inductor matching
 
@@ -189,18 +189,18 @@ Its parameters:
 
 The model's sensitivity ratio (Rc fine over Rc wide: 0.24, 0.38, 0.20) follows the fine bench's
 (0.25, 0.41, 0.20). The full sweeps (phase and amplitude to each lock edge, lock range against
-Rc, the offset over 1000 draws, phase noise against offset) are in doc/sweeps.md.
+Rc, the offset over 1000 draws, phase noise against offset) are in the model's sweeps.
 
 ## Limits and open items
 
-- Disable edge (own row disable_device_voltage, open in signoff/pending): when en falls while
-  the pair runs, the range decode lowers the switch gates only when its hold-off returns,
-  78-180 ns later, after its soft rails have collapsed; at ff_hot rangeb goes 2.5 mV below vss
-  (1.9825 V against the 1.98 V device limit). Three repairs tried (doc/failures.md, 42).
-- Phase noise (stretch, missed): the estimate is -96 to -98 dBc/Hz at 1 MHz, set by the FM of
-  vbv and vbs. A low-pass on both (outside the drawn core, bypassed at start-up) was tried on a
-  copy and not installed; with it the tuning nets' own term (-112 to -113 dBc/Hz, the 5 kOhm
-  driver included) would still keep the sum near -111 (doc/failures.md, 41).
+- Phase noise (stretch, missed; design review R12 open in signoff/pending): the estimate is -96
+  to -98 dBc/Hz at 1 MHz, set by the FM of vbv and vbs. A low-pass on both (outside the drawn
+  core, bypassed at start-up) was tried three times on a copy and not installed: it made them
+  24-27 dB quieter, but the switched bypass kicked both nets by 6-7 mV as it opened (or, at
+  ss_cold, opened with them 20-25 mV short of their regulators), and the steered start-up runs
+  no longer ended locked. With it the tuning nets' own term (-112 to -113 dBc/Hz, the 5 kOhm
+  driver included) would still keep the sum near -111 (design failures, 41). If your radio
+  needs less, filter vbv and vbs outside with care for start-up, or budget the phase noise above.
 - Wide reach of +-80 deg (stretch, missed): the signed-off reach is a lower bound, 67.9 deg
   worst (ss_cold, 2483.5 MHz).
 - The buffers' follower gates reach vdd + A/2 (2.63 V at ff_hot) against the substrate; their
