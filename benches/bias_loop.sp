@@ -1,6 +1,8 @@
 * bias_loop: loop gain of gt_bias's regulators
 * Middlebrook's double injection on vbv and vbs
-* cuts: XRF1 (vbv -> fbv, XVA1's gate) and XRS12 (vbs -> fbs, XSA1's gate), cell unedited
+* cuts: XRF1 (vbvr -> fbv, XVA1's gate) and XRS12 (vbsr -> fbs, XSA1's gate), cell unedited;
+*   the loops close at the regulators' inner nodes, the vbv/vbs low-pass (bypass off, as running)
+*   and the core's loads beyond them
 * v_z in series with R equals R plus a current v_z/R drawn from its far end into its near
 *   end, copied (F source) from a same-size res_high_po replica: it tracks R (no voltage
 *   coefficient in the model)
@@ -69,29 +71,29 @@ vms rzs1 0 0
 
 * vbv loop, voltage injection
 x1 vdd vref v1bv v1bs loopenv
-fv1 v1bv x1.xdut.fbv vmv 1
+fv1 x1.xdut.vbvr x1.xdut.fbv vmv 1
 * vbv loop, current injection (1 A AC)
 x2 vdd vref v2bv v2bs loopenv
 iv2 0 x2.xdut.fbv dc 0 ac 1
 * vbs loop, voltage injection
 x3 vdd vref v3bv v3bs loopenv
-fs3 v3bs x3.xdut.fbs vms 1
+fs3 x3.xdut.vbsr x3.xdut.fbs vms 1
 * vbs loop, current injection
 x4 vdd vref v4bv v4bs loopenv
 is4 0 x4.xdut.fbs dc 0 ac 1
 
 .control
 set num_threads=1
-save v1bv v2bv v3bs v4bs x1.xdut.fbv x2.xdut.fbv x3.xdut.fbs x4.xdut.fbs vmv#branch vms#branch
+save x2.xdut.vbvr x4.xdut.vbsr x1.xdut.fbv x2.xdut.fbv x3.xdut.fbs x4.xdut.fbs vmv#branch vms#branch
 ac dec 40 10 20g
 * vbv loop
 let tvv = -(v(x1.xdut.fbv) - 1)/v(x1.xdut.fbv)
-let ixv = (v(x2.xdut.fbv) - v(v2bv))*i(vmv)
+let ixv = (v(x2.xdut.fbv) - v(x2.xdut.vbvr))*i(vmv)
 let tiv = ixv/(1 - ixv)
 let tv = (tvv*tiv - 1)/(tvv + tiv + 2)
 * vbs loop
 let tvs = -(v(x3.xdut.fbs) - 1)/v(x3.xdut.fbs)
-let ixs = (v(x4.xdut.fbs) - v(v4bs))*i(vms)
+let ixs = (v(x4.xdut.fbs) - v(x4.xdut.vbsr))*i(vms)
 let tis = ixs/(1 - ixs)
 let ts = (tvs*tis - 1)/(tvs + tis + 2)
 let magv = db(tv)

@@ -10,6 +10,8 @@
 *   -> MP2/MP3 (x2, 200 uA each) -> vbn, vbb diodes (1/27 of a tail, 2/15 of a sink)
 * vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink): mA into
 *   their RC loads at start-up, ~0.2 mA static
+* vbv, vbs low-pass: each buffer drives an inner node (vbvr, vbsr) and the port through 150 k
+*   (phase noise); a bypass shorts it from power-down until 0.36-0.66 us after enable
 * device-voltage hazard: nothing over vdd = 1.98 V at ff_hot, so no node may pass a rail
 *   while a terminal of the same device sits on the other (design failures)
 * enable sequence: enb falls (divider switches, enc's pull-up on); enc rises against its
@@ -197,11 +199,11 @@ XDIP rangei xi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 p
 XDIN rangei xi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDBP rangeb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDBN rangeb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bleeders to vbs: each drive net 12-15 mV inside vss and ~50 mV inside vdd (through the on
+* bleeders to vbsr: each drive net 12-15 mV inside vss and ~50 mV inside vdd (through the on
 *   driver; harness runs of the decode), so the gates' RF ripple (a few mV with the core's 1 pF
 *   decaps) never takes a driver past the supply
-XRLI rangei vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
-XRLB rangeb vbs vss sky130_fd_pr__res_high_po w=0.35 l=53
+XRLI rangei vbsr vss sky130_fd_pr__res_high_po w=0.35 l=53
+XRLB rangeb vbsr vss sky130_fd_pr__res_high_po w=0.35 l=53
 
 *---------------------------------------------------------------- vbv reference
 * refv = (vdd + 2*V(ndv))/3; feedback: vbv*2/3 = refv -> vbv = vdd/2 + VGS(XMV)
@@ -223,7 +225,7 @@ XRV3 refv ndv vss sky130_fd_pr__res_high_po w=1 l=152.7
 * RETUNE the vbv offset with this width only (x2 in W -> about -30 mV on vbv)
 XMV ndv ndv vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * feedback divider: fbv = 2/3 vbv, 3 x 20 k, ~25 uA
-XRF1 vbv fbv vss sky130_fd_pr__res_high_po w=1 l=60.4
+XRF1 vbvr fbv vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRF2 fbv rf2 vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRF3 rf2 vss vss sky130_fd_pr__res_high_po w=1 l=60.4
 
@@ -237,17 +239,17 @@ XVA2 dvo refv tvs vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=
 XVM1 dva dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XVM2 dvo dva vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * pull-up: W=100 L=0.25, ~1.5 mA at ss into the 4 x (2k + 5p) load at start-up
-XVO vbv dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XVO vbvr dvo vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * static sink 40 uA = 2x MN1: class-A bias of the pull-up (65 uA with the divider)
-XVS vbv n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XVS vbvr n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.6 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 * power-down: pull-up gate to vdd, output to vss
 * XVPU holds dvo at vdd until enc2 rises, by when the tail pulls dvo inside vdd
 * W=16 (~100 ohm): dvo within 2 mV of vdd while refv and vbv move under it
 XVPU dvo enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XVPD vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVPD vbvr pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up current from enc, 36 uA at enable (8 uA on): vbv already above vss when dvo's fall
 *   through XVO's threshold kicks it down through XCCV (it went 10 mV below vss)
-XRUV enc vbv vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRUV enc vbvr vss sky130_fd_pr__res_high_po w=1 l=152.7
 
 *---------------------------------------------------------------- vbs reference
 * refs = 5/8 vdd; fbs = vbs + (vdd - vbs)/4; loop: fbs = refs -> vbs = vdd/2
@@ -271,7 +273,7 @@ XRS8 rs7  vss  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS9 ts   rs9  vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS10 rs9 rs10 vss sky130_fd_pr__res_high_po w=1 l=75.76
 XRS11 rs10 fbs vss sky130_fd_pr__res_high_po w=1 l=75.76
-XRS12 fbs vbs  vss sky130_fd_pr__res_high_po w=1 l=75.76
+XRS12 fbs vbsr  vss sky130_fd_pr__res_high_po w=1 l=75.76
 
 *---------------------------------------------------------------- vbs buffer
 * tail 20 uA = 1x MN1
@@ -283,24 +285,91 @@ XSM1 dsa dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=1
 XSM2 dso dsa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * pull-up: load 4 x (2k + 6p) (varactor segment B) and 4 x (10k + 2p) (switch channels)
 * W=48: ~1 mA at ss/-20 C/1.62 V slews it to 0.8 V within the 100 ns budget (W=16: 100 ns)
-XSO vbs dso vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=12 ad=6.96 as=7.54 pd=55.16 ps=59.8
+XSO vbsr dso vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=12 ad=6.96 as=7.54 pd=55.16 ps=59.8
 * static sink 60 uA = 3x MN1 (+~9 uA from the feedback divider): XSO at ~45 uA, its gm puts
 *   the output pole (gm/32 pF) above the ~11 MHz crossover: 53 deg of margin at tt (bias_loop)
 *   (1x MN1: 11 uA in XSO, 38 deg at ff/85 C)
-XSS vbs n1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XSS vbsr n1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * power-down pull-up of dso, released by enc2 as XVPU
 XSPU dso enc2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XSPD vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPD vbsr pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up current from enc, 13 uA at enable (6 uA on), as XRUV
-XRUS enc vbs vss sky130_fd_pr__res_high_po w=1 l=460
+XRUS enc vbsr vss sky130_fd_pr__res_high_po w=1 l=460
 
 *---------------------------------------------------------------- compensation
 * vbs: Miller cap across the pull-up, 0.3 pF: dominant pole at dso, crossover 10-12 MHz
 *   (0.45 pF: 44 deg at ff/85 C; the load's RC zeros sit above the crossover)
-XCCS dso vbs sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCCS dso vbsr sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * vbv: Miller cap, 70 fF: 58-62 deg over the corners (bias_loop bench), slews at ss
 * no start-up kick on dvo: an inverter's kick cap pulled vbv 0.11 V below vss through this
 *   cap at enable and dvo 43 mV over vdd at power-down (2.09 V, 2.02 V on XVO; design failures)
-XCCV dvo vbv sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+XCCV dvo vbvr sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+
+*---------------------------------------------------------------- vbv, vbs low-pass
+* phase noise (design review R12): the regulators drive the inner nodes vbvr, vbsr, and each
+*   port is fed through 150 k into its load (vbv: ~16 pF in the core and 9 pF here; vbs: ~24 pF
+*   in the core): their noise at 1 MHz 24-27 dB lower
+* the core returns 40-75 nA on each port (switch channels): running, the ports sit 6-11 mV off
+*   vbvr, vbsr (stress runs, ss_cold and ff_hot), a bias shift every bench sees
+XRFV1 vbvr rfv1 vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRFV2 rfv1 rfv2 vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRFV3 rfv2 vbv vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRFS1 vbsr rfs1 vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRFS2 rfs1 rfs2 vss sky130_fd_pr__res_high_po w=1 l=152.7
+XRFS3 rfs2 vbs vss sky130_fd_pr__res_high_po w=1 l=152.7
+* vbv filter MIM, 5 x 1.8 pF
+XCFV1 vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV2 vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV3 vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV4 vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFV5 vbv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vbvr's load in place of the core's 4 x (2 k + 5 pF), whose zero closed the loop:
+*   1 k + 9 pF (a bare MIM left 3 deg of margin)
+XRLV vbvr clv vss sky130_fd_pr__res_high_po w=1.41 l=3
+XCLV1 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLV2 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLV3 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLV4 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCLV5 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* start-up bypass across each filter: on in power-down, opens 0.36-0.66 us after enable
+*   (ff_hot to ss_cold), well after the pair has settled: an opening inside the start-up
+*   bench's window kicked the ports 6-7 mV and the phase drifted past its lock test
+* vbv: pfet over the upper swing, nfet under it (the pfet alone is off below |Vtp|: the port
+*   lagged vbvr 1 V at ss_cold)
+XBYV vbv bgx vbvr vbvr sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=12.47 pd=85.28 ps=91.74
+XBYW vbv bpw vbvr vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* vbs: low-Vth nfet, ~0.1 V more overdrive at vdd/2 and ss_cold than the standard one
+XBYS vbs bpx vbsr vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+* gate resistors 20 k: the channels' kicks stay on the gates, off bpg and bpn
+XRBG bpg bgx vss sky130_fd_pr__res_high_po w=1 l=60.4
+XRBW bpn bpw vss sky130_fd_pr__res_high_po w=1 l=60.4
+XRBX bpn bpx vss sky130_fd_pr__res_high_po w=1 l=60.4
+* port pull-downs for power-down; W/L 0.42/2: little leakage at pdg's 46 mV when on
+*   (1/0.5 added ~47 nA at ff_hot)
+XPPV vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPPS vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bypass timer: enc through 560 k into 1.06 pF, held at vss by pdg (power-down, disable)
+XRBT enc ndb vss sky130_fd_pr__res_high_po w=0.35 l=600
+XCBT ndb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XRST ndb pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* na = not ndb, bpg = ndb (low = bypass on), bpn = not ndb (high = bypass on)
+* each level that an edge kicks outward is held inside its rail by a bleeder with no current
+*   in power-down (at ff_hot vdd is the device limit itself)
+XLAP na ndb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLAN na ndb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* na low 31-38 mV above vss, ~20 uA
+XLRA vdd na vss sky130_fd_pr__res_high_po w=0.35 l=107
+XLBP bpg na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=32: bpg within 30 uV of vss while vbv's collapse pulls ~1 uA out of XBYV's gate
+XLBN bpg na vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* bpg high ~23 mV inside vdd (na's rise kicked it 3 mV over); low 0.5 mV up in the bypass
+XLRG bpg vss vss sky130_fd_pr__res_high_po w=0.35 l=107
+XLRE enc bpg vss sky130_fd_pr__res_high_po w=0.35 l=107
+* W=32: holds bpn inside vdd against the gates' kick as vbs rises (~9 uA through XRBX)
+XLCP bpn bpg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XLCN bpn bpg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bpn high ~2.7 mV inside vdd in the bypass (to enb, 20 uA); low 6-8 mV above vss once open
+XLRN bpn enb vss sky130_fd_pr__res_high_po w=0.35 l=107
+XLRU vdd bpn vss sky130_fd_pr__res_high_po w=0.35 l=54
 
 .ends gt_bias

@@ -150,12 +150,13 @@ the schematic. The build that followed (this one) answers each case as below.
      - high (stretch row)
      - The model's estimate adds FM from vbv, vbs (shared) and each core's vtf: .noise of the
        net times its df/dV, measured (vbv, vbs raised 20 mV at gt_core's port; vtf from the
-       tunings): -96 to -98 dBc/Hz, vbv and vbs dominant. The low-pass on vbv and vbs is not
-       installed: three attempts (design failures 41) were 24-27 dB quieter, but the switched
-       start-up bypass kicked the ports as it opened and the start-up bench's steered runs no
-       longer ended locked at tt and ss_cold; vtf alone gives -112 to -113.
-     - model bench's pn_1mhz_dbc (stretch row, missed) with each term; open in signoff/pending
-       (R12)
+       tunings): -96 to -98 dBc/Hz, vbv and vbs dominant. Then a low-pass on vbv and vbs in
+       gt_bias: 150 kOhm into each port, bypassed from power-down until 0.36-0.66 us after
+       enable, when the pair has settled (three earlier attempts opened it inside the start-up
+       window and broke the start-up bench's lock; design failures 41): -112.5 to -116.1 dBc/Hz.
+     - model bench's pn_1mhz_dbc (stretch row, met) with each term; the startup bench's upper
+       +60 deg run and the stress bench's wide wake run go on to 800 ns, past the bypass
+       opening; bias_loop breaks the loops at the regulators' inner nodes
    * - R13
      - Range switching while running: no bench changes range with the pair locked; the datasheet's
        switching limit was taken from a wrong ratio.

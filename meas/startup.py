@@ -12,7 +12,8 @@
    its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) at
    both common modes and at Vd = 0 in the fine range at the lower one (at both, the two fine runs
    settled within 2.2 ns of each other at every corner, never the worst, in the clean-clone CI of
-   8149343 and a whole run of commit 21029c0), 300 ns each, with one fixed trrandom seed: three
+   8149343 and a whole run of commit 21029c0), 300 ns each (+Vd(60) at the upper common mode
+   800 ns, past the opening of gt_bias's start-up bypass), with one fixed trrandom seed: three
    seeds settled within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning
    node's recovery, not the start phase, sets the time (design review R14).
    Each tank also carries a trrandom current: gaussian, a new value every 50 ps, sigma = 0.74 uA,
@@ -38,6 +39,10 @@ EDGE = {2400.0: "lo", 2483.5: "hi"}   # names of the band's edges in the printed
 SEEDS = (11,)   # one seed: three settled within 2 ns of each other (tt; design review R14)
 T_ENABLE = 0.15e-9
 OUTS = "v(out1p) v(out1n) v(out2p) v(out2n)"
+T_RUN_NS = 300
+# gt_bias's vbv/vbs low-pass: its start-up bypass opens 0.36-0.66 us after enable (ff_hot to
+# ss_cold); one run a corner goes past it, so a kick there cannot pass for settled
+LONG_CASE, T_LONG_NS = "hi_wide_p60", 800
 
 START_BODY = """ven en_src 0 pwl(0 0 100p 0 200p {vdd})
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
@@ -47,7 +52,7 @@ inz2 xdut.t2p xdut.t2n dc 0 trrandom(2 50p 0 0.74u 0)
 .control
 setseed %d
 save out1p out1n out2p out2n
-tran 5p 300n 0 5p
+tran 5p %dn 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
@@ -86,7 +91,8 @@ def main():
             tag = f"{name}_s{seed}"
             p = {"vd": f"{vd:.6g}", "vt1": f"{{{vcm:.6g}-vd/2}}", "vt2": f"{{{vcm:.6g}+vd/2}}",
                  "rng": rng}
-            body = START_BODY % (seed, f"startup_{tag}.txt", OUTS)
+            t_ns = T_LONG_NS if name == LONG_CASE else T_RUN_NS
+            body = START_BODY % (seed, t_ns, f"startup_{tag}.txt", OUTS)
             jobs.append((out / tag, pair_deck(f"startup {tag}", p, body), [f"startup_{tag}.txt"]))
     folders = run_many(jobs, parallel=5)
     files = [fo / f"startup_{fo.name}.txt" for fo in folders]

@@ -109,6 +109,21 @@ def test_mos_pairs_bad_fails(tmp_path, text):
         benches.mos_pairs(f, "xdut.xb", {"a": "a", "b": "xdut.b", "vdd": "vdd"})
 
 
+def test_mos_pairs_lvt(tmp_path):
+    f = tmp_path / "blk.spice"
+    f.write_text(NETLIST.replace("nfet_01v8 ", "nfet_01v8_lvt "))
+    pairs = benches.mos_pairs(f, "xdut.xb", {"a": "a", "b": "xdut.b", "vdd": "vdd"})
+    assert ("xdut.xb.y", "0") in pairs and len(pairs) == 6
+
+
+def test_mos_pairs_unknown_fet_fails(tmp_path):
+    # a MOSFET of another voltage class is not silently left out of the check
+    f = tmp_path / "blk.spice"
+    f.write_text(NETLIST.replace("nfet_01v8 ", "nfet_g5v0d10v5 "))
+    with pytest.raises(MeasureError):
+        benches.mos_pairs(f, "xdut.xb", {"a": "a", "b": "xdut.b", "vdd": "vdd"})
+
+
 def test_mos_pairs_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         benches.mos_pairs(tmp_path / "none.spice", "x", {})

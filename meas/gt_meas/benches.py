@@ -3,6 +3,7 @@
 Every function returns a list of (name, value) and raises MeasureError when a
 figure cannot be measured; a figure that does not exist is not returned.
 """
+import re
 from pathlib import Path
 
 from . import osc
@@ -129,9 +130,13 @@ def stress_pairs(path):
     return pairs
 
 
+# the 1.8 V MOSFETs, standard and low Vth
+MOS_MODEL = re.compile(r"fet_01v8(_lvt)?$")
+
+
 def mos_pairs(netlist, prefix, ports):
-    """Gate-source, gate-drain and drain-source pairs of every MOSFET (an X line of a *fet_01v8
-    model) inside the one .subckt of `netlist`, as probed from the bench: an inner node n becomes
+    """Gate-source, gate-drain and drain-source pairs of every MOSFET (an X line of a *fet_01v8 or
+    *fet_01v8_lvt model; another *fet model raises) inside the one .subckt of `netlist`, as probed from the bench: an inner node n becomes
     PREFIX.n, a port p becomes ports[p], vss becomes 0. Raises on a missing file, no subcircuit,
     a port without a probe name, or no MOSFET."""
     netlist = Path(netlist)
@@ -155,7 +160,10 @@ def mos_pairs(netlist, prefix, ports):
     pairs = []
     for ln in lines:
         tok = ln.split()
-        if len(tok) > 5 and tok[0][0] in "Xx" and tok[5].lower().endswith("fet_01v8"):
+        if len(tok) > 5 and tok[0][0] in "Xx" and "fet" in tok[5].lower():
+            if not MOS_MODEL.search(tok[5].lower()):
+                raise MeasureError(f"{netlist.name}: {tok[0]}: MOSFET model {tok[5]} not known "
+                                   f"to the stress check")
             d, g, s = (probe(n) for n in tok[1:4])
             pairs += [(g, s), (g, d), (d, s)]
     if not pairs:

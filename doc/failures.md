@@ -241,39 +241,46 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     logic nodes stay at least 34 mV inside the rails; the drive nets switch 3-13 ns later, so
     the range-switch run's fine segment went from 100 to 140 ns (at ss_cold it drifted 1.04 deg
     over its last 50 ns). It leaves a fault at the disable edge (42).
-41. **A low-pass on vbv and vbs for phase noise** (R12), three attempts on a copy of gt_bias,
-    not installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz (tt),
-    with df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt 1: a
-    pfet across the filter resistor as the start-up bypass on vbs: at vdd/2 it has almost no
-    overdrive (22 uA at 0.85 V, W = 80, tt), and the port sat near 0.1 V for 300 ns. Attempt 2:
-    the regulators drive inner nodes, 150 kOhm into the ports with 9 pF of MIM on vbv (the core's
-    24 pF on vbs), an nfet bypass on vbs (W = 160) and a pfet on vbv, closed in power-down and
-    for 160-250 ns after enable by an RC timer: noise at 1 MHz 24-27 dB lower at every corner,
-    start-up at Vd = 0 unchanged (144.9 ns at ss_cold), but behind the filter the vbv loop lost
-    the core's 2 kOhm series zero (3 deg of margin; a 1 k + 9 pF series RC on the inner node
-    restored 56-60 deg), and the bypass gate bpn dips 1.6 mV below vss as the bypass opens
-    (1.9816 V at ff_hot). Attempt 3: the same with the bypass gate behind 20 kOhm and the disable
-    fix of note 42: the loops meet their rows (bias_loop bench: phase margin 56.5-59.9 deg on
-    vbv, 65.5-66.5 on vbs; gain margin at least 13.5 dB), but the startup bench's steered runs
-    (+60 deg, wide) no longer end locked at tt and ss_cold: phase drift over the last 50 ns 1.13
-    and 1.72 deg against the bench's 1 deg (0.91 and 0.86 deg without the filter). As the bypass
-    opens, its channel charge kicks vbs by -7 mV and vbv by +6.5 mV (tt); the phase is still
-    creeping back in the lock window, and each port's residue decays only with the filter's
-    3.6 us. Opening earlier (timer 560 -> 310 kOhm) left
-    ss_cold at 1.38 deg: there the ports are still 20-25 mV short of the regulators when the
-    bypass opens (the nfet at vdd/2 has about 0.1 V of overdrive at 1.62 V, -20 C); half-width
-    bypasses, for half the kick, ended that run at 39.7 deg instead of 60 (vbv's port 36 mV
-    short). The stress bench at ff_hot also failed bias_device_voltage (1.9804 V: the vbv bypass
-    gate 0.43 mV below vss) and disable_device_voltage (1.9852 V: the vbs bypass driver's cascode
-    node 5.2 mV below vss at the disable edge); and the inner node vbsr, without the port's
-    24 pF, collapses before the bypass closes, so the range decode's pin filter went 9.6 mV below
-    vss (runs: signoff sim of the startup and stress benches on the copy, and scratch reruns of
-    their decks). What the start-up row needs from a switched bypass: each port within about
-    1 mV of its regulator when the bypass opens, and under 1 mV of kick, at every corner; an
-    nfet at vdd/2 cannot give that at ss_cold. Even so the tuning net's own term (vtf, the pin's
-    5 kOhm driver and the divider: -111.8 to -113.3 dBc/Hz) would keep the sum near -111 dBc/Hz,
-    so the stretch row needs the tuning path's noise lowered too (a larger vtf filter inside the
-    drawn core, which slows the tuning response and start-up). R12 stays open.
+41. **A low-pass on vbv and vbs for phase noise** (R12): three attempts on a copy of gt_bias failed,
+    the fourth is installed. The model bench puts vbv at 83 nV/rtHz and vbs at 79 nV/rtHz at 1 MHz
+    (tt), with df/dV of -174 and -134 MHz/V: -100 and -103 dBc/Hz against the tank's -126. Attempt
+    1: a pfet across the filter resistor as the start-up bypass on vbs: at vdd/2 it has almost no
+    overdrive (22 uA at 0.85 V, W = 80, tt), and the port sat near 0.1 V for 300 ns. Attempt 2: the
+    regulators drive inner nodes, 150 kOhm into the ports with 9 pF of MIM on vbv (the core's 24 pF
+    on vbs), an nfet bypass on vbs (W = 160) and a pfet on vbv, closed in power-down and for 160-250
+    ns after enable by an RC timer: noise at 1 MHz 24-27 dB lower at every corner, start-up at Vd =
+    0 unchanged (144.9 ns at ss_cold), but behind the filter the vbv loop lost the core's 2 kOhm
+    series zero (3 deg of margin; a 1 k + 9 pF series RC on the inner node restored 56-60 deg), and
+    the bypass gate bpn dips 1.6 mV below vss as the bypass opens (1.9816 V at ff_hot). Attempt 3:
+    the same with the bypass gate behind 20 kOhm and the disable fix of note 42: the loops meet
+    their rows (bias_loop bench: phase margin 56.5-59.9 deg on vbv, 65.5-66.5 on vbs; gain margin at
+    least 13.5 dB), but the startup bench's steered runs (+60 deg, wide) no longer end locked at tt
+    and ss_cold: phase drift over the last 50 ns 1.13 and 1.72 deg against the bench's 1 deg (0.91
+    and 0.86 deg without the filter). As the bypass opens, its channel charge kicks vbs by -7 mV and
+    vbv by +6.5 mV (tt); the phase is still creeping back in the lock window, and each port's
+    residue decays only with the filter's 3.6 us. Opening earlier (timer 560 -> 310 kOhm) left
+    ss_cold at 1.38 deg: there the ports are still 20-25 mV short of the regulators when the bypass
+    opens (the nfet at vdd/2 has about 0.1 V of overdrive at 1.62 V, -20 C); half-width bypasses,
+    for half the kick, ended that run at 39.7 deg instead of 60 (vbv's port 36 mV short). The stress
+    bench at ff_hot also failed bias_device_voltage (1.9804 V: the vbv bypass gate 0.43 mV below
+    vss) and disable_device_voltage (1.9852 V: the vbs bypass driver's cascode node 5.2 mV below vss
+    at the disable edge); and the inner node vbsr, without the port's 24 pF, collapses before the
+    bypass closes, so the range decode's pin filter went 9.6 mV below vss (runs: signoff sim of the
+    startup and stress benches on the copy, and scratch reruns of their decks). Fix (fourth
+    attempt): the bypass opens late, 0.36-0.66 us after enable (ff_hot to ss_cold; timer 560 kOhm
+    into 1.06 pF), when the pair has long settled, so the start-up bench's 300-ns window sees the
+    pair as it ran before; at the opening the phase moves by under 1 deg (scratch 800-ns reruns of
+    the start-up bench's +60 deg decks). What it took: a low-Vth nfet for vbs's bypass and an nfet
+    beside vbv's pfet (the pfet alone is off below |Vtp|, and the port lagged vbvr 1 V at ss_cold);
+    port pull-downs of W/L 0.42/2 (1/0.5 leaked through 150 kOhm into vbs's offset); the bypass
+    gates behind 20 kOhm, their drivers sized and bled so that no edge takes a device past 1.98 V at
+    ff_hot (bpg's pull-down W = 32, bpn's pull-up W = 32, no cascode node; the vbs bypass's own gate
+    still rises 0.18 V over vdd as vbs comes up, against the substrate only). The start-up bench's
+    upper +60 deg run and the stress bench's wide wake run now go on to 800 ns, past the opening;
+    the bias_loop bench breaks the loops at the inner nodes. Phase noise at 1 MHz (model bench):
+    -112.5 dBc/Hz at ff_hot, -114.2 tt, -116.1 ss_cold (the tuning net's term fell too, to -113.6 to
+    -117.3: probably vbv's noise coupled through the varactors); start-up 193.6 ns at ss_cold
+    (signoff run of the copy).
 42. **The range decode's switch gates go past the rails at the disable edge** (the stress
     bench's power-down runs, added with the new decode): when en falls while the pair runs, the
     decode pulls the switch gates to vss only when enbd rises, 78 ns (ff_hot) to over 180 ns
@@ -286,10 +293,9 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     node 83 uV below vss); the same with pdg filtered (186 kOhm, 60 fF): every case clear but
     ss_cold's wide range, 1.62167 V, as the filtered gate reaches only 0.85 V there. Fix (fourth
     attempt): the same pull-down, W/L 2/0.25 -> 8/0.15 under the filtered gate: enbd rises 16,
-    28 and 64 ns after the edge (ff_hot, tt, ss_cold), the switch gates are at vss 26-85 ns after
-    it, and no gt_bias node passes a rail by more than 40 uV in any power-down, wake or switch
-    run (harness runs of the stress bench's decks, extracted core); disable_device_voltage 1.98 V
-    at ff_hot (stress bench). Start-up at ss_cold 193.4 -> 195.6 ns (startup bench): the filtered
+    28 and 64 ns after the edge (ff_hot, tt, ss_cold) and the switch gates are at vss 26-85 ns
+    after it (harness runs of the stress bench's decks, extracted core); disable_device_voltage
+    1.98 V at ff_hot (stress bench). Start-up at ss_cold 193.4 -> 195.6 ns (startup bench): the filtered
     gate holds ndl back for a few ns after enable.
 43. **The model's sweeps stopped short of the lock edges** (make sweep, first runs): the model
     bench's tunings spanned only vdd/2 -+ 90 mV, enough for the +-45 deg comparison but not for
