@@ -27,29 +27,30 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 | gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider (opened in power-down) and filter |
 | gt_coupler | design/gt_coupler.spice | per path: Rw = 900 Ohm; fine branch Rf/2 - Cs - TG - Cs - Rf/2, symmetric about the TG, AC-coupled so the switch channel sits at vdd/2; decaps on the switch gate drives |
 | gt_core | design/gt_core.spice, layout/gt_core.tcl | two gt_osc and one gt_coupler: the drawn cell (Magic), simulated extracted |
-| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode (on soft rails inside the supplies); vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators |
+| gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode (on soft rails inside the supplies); vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators, each behind a 150 kOhm low-pass bypassed through start-up |
 | gt_buf | design/gt_buf.spice | differential nfet_01v8 source follower, 1.5 mA a side |
 | gt_ind | design/gt_ind.spice | lumped centre-tapped tank inductor, 2 x 1 nH, Q = 10 at 2.4 GHz (outside the drawn core) |
 | gt_pair | design/gt_pair.spice | the IP top, with estimated wire loads outside the drawn core |
 
 ## Results
 
-From the clean-clone CI of commit fe3b0b9 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
-0, 932 s for `make test`, 15.8 min for the whole of `.ci/run`): every binding row of the
+From the clean-clone CI of commit b508f94 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
+0, 1238 s for `make test`, 20.9 min for the whole of `.ci/run`): every binding row of the
 specification is met at every corner with gt_core simulated from its extracted layout (gt_bias and
 the buffers as schematics, which is why signoff words each row "on the schematic"), and the model
-agrees with the extracted pair within 2.42 deg over +-45 deg (model_agreement, at most 5). Worst
-figures: band margin 32.1 MHz (ss_cold); wide reach +67.9 / -67.9 deg (ss_cold, a lower bound);
-amplitude 0.726 V; fine ratio 0.407 (ss_cold); start-up 196 ns (ss_cold); offset -0.95 deg over 30
-samples; 17.3 mA on, 10.6 nA off (ff_hot); relock after a range switch 45 ns (ss_cold); every row of
-the project's own is met too. Open, in signoff/pending: design review R12's low-pass on vbv and vbs
-(three attempts, not installed: its start-up bypass broke the start-up bench's lock; design
-failures, 41); the stretch rows (phase noise -96.2 dBc/Hz against -112, the +-80 deg reach) are
-printed as missed. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, the
-symmetry row, the layout fault caught); the circuit faults are caught by fine_sensitivity
-(tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per corner figures,
-curves and application notes are in the datasheet; the full sweeps in the model's sweeps (both under
-doc/). signoff/pending, which `make test` prints, lists what is not yet built or met.
+agrees with the extracted pair within 2.16 deg over +-45 deg (model_agreement, at most 5). Worst
+figures: band margin 32.3 MHz (ss_cold); wide reach +67.7 / -67.6 deg (ss_cold, a lower bound);
+amplitude 0.725 V; fine ratio 0.406 (ss_cold); start-up 194 ns (ss_cold); offset -1.32 deg over 30
+samples; 17.4 mA on, 10.9 nA off (ff_hot); relock after a range switch 45 ns (ss_cold); every row of
+the project's own is met too. The phase-noise stretch row is met, -112.5 dBc/Hz at 1 MHz (ff_hot;
+the model's estimate), since vbv and vbs reach the core through a low-pass whose start-up bypass
+opens 0.36-0.66 us after enable (design review R12; design failures, 41); the +-80 deg reach stretch
+rows are printed as missed. signoff/pending is empty. `signoff run signoff/gt_core.toml`: SIGNOFF
+PASS (DRC, LVS, extraction, the symmetry row, the layout fault caught); the circuit faults are
+caught by fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole
+table, per corner figures, curves and application notes are in the datasheet; the full sweeps in the
+model's sweeps (both under doc/). signoff/pending, which `make test` prints, lists what is not yet
+built or met.
 
 ## Set up and run
 

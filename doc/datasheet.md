@@ -21,7 +21,7 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 | pin | direction | level | notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | |
-| en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases |
+| en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases; the bias low-pass's bypass opens 0.36-0.66 us after it (see "Start-up and the bias low-pass") |
 | range | in | CMOS, 1 = fine, 0 = wide | 0.5 pF to vss on chip, decoded in gt_bias. You may switch it while the pair runs (see "Switching range") |
 | vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with 17.5 kOhm to vss when enabled and draws nothing in power-down (see "Driving the tuning pins") |
 | ibias | in | sinks 20 uA | from your reference's pfet mirror; opened in power-down |
@@ -41,52 +41,53 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 
 ## Performance
 
-From the clean-clone CI of commit fe3b0b9 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS,
-exit 0, 932 s for `make test`). gt_core extracted, gt_bias and the buffers
+From the clean-clone CI of commit b508f94 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS,
+exit 0, 1238 s for `make test`). gt_core extracted, gt_bias and the buffers
 schematic ("extracted" below; signoff words these "on the schematic"); the phase offset over 30
 fixed-seed mismatch samples at tt. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
 cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row and every row of the
-project's own is met at every corner; the stretch rows are missed (see "Limits and open items").
+project's own is met at every corner, and so is the phase-noise stretch row; the +-80 deg
+stretch rows are missed (see "Limits and open items").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2445.1 | MHz | tt | 2445.1 | 2445.1 | met (extracted) |
-| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 32.096 | MHz | ss_cold | 32.096 | 131.02 | met (extracted) |
-| Wide range: most positive locked phase difference | at least 60 | 67.943 | deg | ss_cold | 67.943 | 76.052 | met (extracted) |
-| Wide range: most negative locked phase difference | at most -60 | -67.85 | deg | ss_cold | -76.05 | -67.85 | met (extracted) |
-| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.72569 | V | ss_cold | 0.72569 | 0.85816 | met (extracted) |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40737 |  | ss_cold | 0.20373 | 0.40737 | met (extracted) |
-| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 195.63 | ns | ss_cold | 148.84 | 195.63 | met (extracted) |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -0.95358 | deg | tt sample 6 | -0.95358 | 0.50115 | met (extracted), 30 samples |
-| Active current, enabled | at most 22 | 17.324 | mA | tt | 17.324 | 17.324 | met (extracted) |
-| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.010559 | uA | ff_hot | 0.010559 | 0.010559 | met (extracted) |
-| Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 | 2.423 | deg | ss_cold | 0.6672 | 2.423 | met (model against extracted) |
-| Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 | -96.2 | dBc/Hz | ff_hot | -98.47 | -96.2 | missed (model) (stretch) |
-| Wide range reaches +80 deg, locked | at least 80 | 67.943 | deg | ss_cold | 67.943 | 76.052 | missed (extracted) (stretch) |
-| Wide range reaches -80 deg, locked | at most -80 | -67.85 | deg | ss_cold | -76.05 | -67.85 | missed (extracted) (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8953 | V | ff_hot | 1.6386 | 1.8953 | met (extracted) |
+| Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2446.6 | MHz | tt | 2446.6 | 2446.6 | met (extracted) |
+| Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 32.279 | MHz | ss_cold | 32.279 | 131.05 | met (extracted) |
+| Wide range: most positive locked phase difference | at least 60 | 67.683 | deg | ss_cold | 67.683 | 75.889 | met (extracted) |
+| Wide range: most negative locked phase difference | at most -60 | -67.586 | deg | ss_cold | -75.784 | -67.586 | met (extracted) |
+| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7251 | V | ss_cold | 0.7251 | 0.8577 | met (extracted) |
+| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40619 |  | ss_cold | 0.20364 | 0.40619 | met (extracted) |
+| Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 193.62 | ns | ss_cold | 143.66 | 193.62 | met (extracted) |
+| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.3228 | deg | tt sample 7 | -1.3228 | 0.68116 | met (extracted), 30 samples |
+| Active current, enabled | at most 22 | 17.382 | mA | tt | 17.382 | 17.382 | met (extracted) |
+| Power-down current, disabled, fast corner at 85 C | at most 1 | 0.010947 | uA | ff_hot | 0.010947 | 0.010947 | met (extracted) |
+| Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 | 2.16 | deg | ss_cold | 0.8035 | 2.16 | met (model against extracted) |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 | -112.5 | dBc/Hz | ff_hot | -116.1 | -112.5 | met (model) (stretch) |
+| Wide range reaches +80 deg, locked | at least 80 | 67.683 | deg | ss_cold | 67.683 | 75.889 | missed (extracted) (stretch) |
+| Wide range reaches -80 deg, locked | at most -80 | -67.586 | deg | ss_cold | -75.784 | -67.586 | missed (extracted) (stretch) |
+| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8954 | V | ff_hot | 1.6374 | 1.8954 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device through a range switch each way while the pair runs (R13) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
-| Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.422 | ns | ss_cold | 21.234 | 45.422 | met (extracted) |
-| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.28479 | deg | ss_cold | -0.28479 | -0.071546 | met (extracted) |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 57.74 | deg | ff_hot | 57.74 | 62.361 | met (extracted) |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 48.64 | deg | ff_hot | 48.64 | 56.974 | met (extracted) |
-| Gain margin of the vbv regulator's loop | at least 10 | 22.757 | dB | ss_cold | 22.757 | 27.606 | met (extracted) |
-| Gain margin of the vbs regulator's loop | at least 10 | 27.929 | dB | ss_cold | 27.929 | 30.73 | met (extracted) |
+| Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.332 | ns | ss_cold | 20.985 | 45.332 | met (extracted) |
+| Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.27887 | deg | ss_cold | -0.27887 | -0.070273 | met (extracted) |
+| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 55.959 | deg | ff_hot | 55.959 | 59.429 | met (extracted) |
+| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 65.648 | deg | ff_hot | 65.648 | 66.676 | met (extracted) |
+| Gain margin of the vbv regulator's loop | at least 10 | 17.919 | dB | ss_cold | 17.919 | 22.207 | met (extracted) |
+| Gain margin of the vbs regulator's loop | at least 10 | 13.558 | dB | ff_hot | 13.558 | 14.448 | met (extracted) |
 
 Figures per corner (extracted, same run):
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| common mode for 2400 / 2483.5 MHz (V) | 0.727 / 1.055 | 0.938 / 1.293 | 0.579 / 0.887 | wide |
-| wide reach at 2400 / 2483.5 MHz, + side (deg, at Vd mV) | 76.1 at 158 / 82.2 at 182 | 73.7 at 151 / 67.9 at 215 | 75.7 at 183 / 80.5 at 175 | wide |
-| least tank amplitude near the lock edges (V) | 0.789 | 0.726 | 0.858 | wide |
-| Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 138 / 157 | 135 / 197 | 164 / 152 | startup |
-| start-up, worst run (ns) | 173 (2400, +60) | 196 (2483.5, +60) | 149 (2483.5, +60) | startup |
-| phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r | 0.360 / 0.090, 0.251 | 0.359 / 0.146, 0.407 | 0.336 / 0.068, 0.204 | fine |
-| relock after a range switch, wide to fine / fine to wide (ns) | 25.0 / 20.2 | 45.4 / 25.2 | 15.4 / 21.2 | stress |
-| fine-range phase at the Vd of +60 deg wide (deg) | 13.2 | 21.6 | 10.6 | stress |
+| common mode for 2400 / 2483.5 MHz (V) | 0.720 / 1.049 | 0.933 / 1.286 | 0.570 / 0.878 | wide |
+| wide reach at 2400 / 2483.5 MHz, + side (deg, at Vd mV) | 75.7 at 158 / 83.1 at 182 | 74.1 at 159 / 67.7 at 212 | 75.9 at 193 / 79.8 at 175 | wide |
+| least tank amplitude near the lock edges (V) | 0.789 | 0.725 | 0.858 | wide |
+| Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 138 / 157 | 135 / 196 | 165 / 153 | startup |
+| start-up, worst run (ns) | 170 (2400, +60) | 194 (2483.5, +60) | 144 (2483.5, +60) | startup |
+| phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r | 0.360 / 0.090, 0.251 | 0.362 / 0.147, 0.406 | 0.334 / 0.068, 0.204 | fine |
+| relock after a range switch, wide to fine / fine to wide (ns) | 24.9 / 20.0 | 45.3 / 25.0 | 15.7 / 21.0 | stress |
+| fine-range phase at the Vd of +60 deg wide (deg) | 13.2 | 21.5 | 10.6 | stress |
 
 The wide reach is the phase of one judged run at the predicted lock edge (at 0.95 of it where
 that run slipped): a lower bound; the edge lies a few degrees beyond. The model puts the wide
@@ -99,27 +100,45 @@ lock edge at Vd = +-167 mV at vdd/2 (tt; the model's sweeps).
 
 Phase against Vd at the pins' common mode vdd/2: the model (lines, wide solid and fine dashed,
 to each range's lock edge) and the extracted pair's seven points in the wide range (circles),
-tt, ss_cold and ff_hot (make sweep, from the model bench of commit 5f650d9; the model's sweeps).
+tt, ss_cold and ff_hot (make sweep, from the model bench of commit b508f94; the model's sweeps).
 
 ![tuning](tuning.png)
 
 Locked frequency against the tuning pins' common mode, Vd = 0, wide range; the band shaded (tt,
-gt_core extracted; make plots, commit 2bcef00).
+gt_core extracted; make plots, commit b508f94).
 
 ![startup](startup.png)
 
 Start-up from the enable edge at the Vd of +60 deg, wide range, vcm = vdd/2: both tank
 amplitudes and the phase; the tails start after the hold-off (tt, gt_core extracted; make
-plots, commit 2bcef00).
+plots, commit b508f94).
 
 ![phase noise](model_pn.png)
 
 Phase noise against offset, the model's estimate: Leeson's tank term for the two locked cores
 and the FM of vbv, vbs and the tuning nets, each from .noise at the pair's balance point times
 its measured df/dV (ngspice has no periodic noise analysis, so this is an estimate; make sweep,
-from the model bench of commit 5f650d9; the model's sweeps).
+from the model bench of commit b508f94; the model's sweeps). With the low-pass on vbv and vbs the
+tuning nets' term leads: -112.5 dBc/Hz at 1 MHz at ff_hot, -114.2 at tt, -116.1 at ss_cold.
 
 ## Application notes
+
+### Start-up and the bias low-pass
+
+vbv and vbs, the varactor and switch biases shared by both cores, each reach gt_core through a
+150 kOhm low-pass in gt_bias (with the core's and its own capacitance, a corner near 40 kHz):
+their regulators' noise would otherwise set the phase noise (-96 to -98 dBc/Hz at 1 MHz without
+it, -112.5 to -116.1 with it). A filter that slow cannot follow the start-up, so a switch across
+each resistor, on in power-down, carries the start-up and opens 0.36 us (ff_hot) to 0.66 us
+(ss_cold) after the enable edge, long after the pair has settled. As it opens the phase moves by
+less than 1 deg, and the ports' residue decays with the filter's 3.6 us (800-ns runs from the enable edge at
++60 deg; the start-up bench runs its upper +60 deg case past the opening at every corner and
+still finds it within 5 deg of final). So within the first 0.66 us after enable the phase noise
+is that of the unfiltered biases; for the full figure, wait about 1 us. If you cycle en faster
+than that, the bypass never opens.
+
+Running, the ports sit 6-11 mV off the regulators (the core returns 40-75 nA through the filter);
+every figure here includes it.
 
 ### Switching range
 
@@ -146,10 +165,12 @@ The lumped tank inductors carry no mismatch in the transistor runs, so the phase
 (30 samples at tt) covers the transistors, resistors and capacitors only. A difference dL in the
 two inductors detunes the cores by about f0 dL / 2 and so shifts the phase at Vd = 0 by
 asin(f0 dL / (2 Delta f_L)). The model's mismatch sweep (make sweep, 1000 draws a row) puts the
-largest inductor sigma at which every draw stays within +-5 deg at 0.13 % (ss_cold; 0.25 % at tt, 0.34 % at ff_hot) in the fine range, with each core's
-device offset drawn at sigma_f0 = 0.65 MHz (an input, sized to the transistors' offset run). In
-the wide range the same offset is about four times larger: match the inductors there too if you
-use the wide range near zero, or trim Vd.
+largest inductor sigma at which every draw stays within +-5 deg at 0.13 % in the fine range
+(ss_cold; 0.24 % at tt, 0.34 % at ff_hot), with each core's device offset drawn at
+sigma_f0 = 0.88 MHz (an input, sized to the transistors' offset run: 0.39 deg over its 30
+samples at tt). In the wide range the same offset is about four times larger, and the device
+part alone reaches 6.3 deg in the worst of 1000 draws (tt): if you use the wide range near zero,
+trim Vd.
 
 ### Driving the tuning pins
 
@@ -157,8 +178,9 @@ Each tuning pin feeds an on-chip divider (2.4 kOhm over 15.1 kOhm, with the spec
 driver the varactors see 0.67 of the driver's voltage) and a 2 pF filter: a pin step settles
 with a time constant of 20-35 ns. The tuning figures assume a 5 kOhm source: a stiffer driver
 raises Kvco by up to 28 %. The driver's own noise reaches the varactors: with 5 kOhm, the
-tuning nets' term of the phase-noise estimate is -112 to -113 dBc/Hz at 1 MHz, so a quieter
-driver (lower impedance, filtered) helps. In power-down the divider is open and the pins draw
+tuning nets' term of the phase-noise estimate is -113.6 to -117.3 dBc/Hz at 1 MHz and the
+largest term of the sum, so a quieter driver (lower impedance, filtered) lowers the phase noise
+further. In power-down the divider is open and the pins draw
 no DC current; after the enable edge the divider settles within the start-up time.
 
 ## The model
@@ -174,18 +196,20 @@ parameters from block runs: a DC sweep of one core with its tank nodes forced (a
 core with its tails off (G_L, with the inductor's loss); the coupling admittance with the tanks
 forced at the pair's own swing (the switch is not linear); each core's free-running frequency
 against its pin from the locked pair at Vd = 0 (C and the tuning curve); df/dV of vbv and vbs.
-It then compares the model with the extracted pair at seven Vd within +-45 deg: the largest difference is 1.09 deg at tt, 2.42 deg at ss_cold and 0.67 deg at ff_hot (model_agreement row, at most 5 deg).
+It then compares the model with the extracted pair at seven Vd within +-45 deg: the largest
+difference is 1.07 deg at tt, 2.16 deg at ss_cold and 0.80 deg at ff_hot (model_agreement row,
+at most 5 deg).
 Its parameters:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | a (mS), b (mS/V^2), from the DC sweep | 6.80, 5.19 | 7.09, 7.09 | 6.55, 3.93 |
-| C, differential (pF), from the locked frequency | 2.127 | 2.262 | 2.019 |
+| C, differential (pF), from the locked frequency | 2.125 | 2.260 | 2.015 |
 | Rc wide / fine (Ohm), at the pair's swing | 1709 / 410 | 1871 / 704 | 1528 / 313 |
 | Rc fine, small-signal at the common mode (Ohm) | 532 | 1477 | 317 |
-| lock range Delta f_L wide / fine (MHz) | 43.8 / 182.4 | 37.6 / 100.0 | 51.6 / 251.9 |
-| df/dV of vbv, vbs, vtf (MHz/V) | -174, -134, 385 | -202, -67, 307 | -144, -210, 440 |
-| phase noise at 1 MHz: Leeson, vbv, vbs, vtf, sum (dBc/Hz) | -126.0, -99.9, -102.5, -113.3, -97.8 | -125.9, -99.1, -109.0, -112.5, -98.5 | -125.9, -101.0, -98.1, -111.8, -96.2 |
+| lock range Delta f_L wide / fine (MHz) | 43.8 / 182.8 | 37.6 / 100.1 | 51.7 / 252.6 |
+| df/dV of vbv, vbs, vtf (MHz/V) | -176, -129, 385 | -206, -67, 310 | -146, -205, 437 |
+| phase noise at 1 MHz: Leeson, vbv, vbs, vtf, sum (dBc/Hz) | -126.0, -125.2, -127.7, -115.2, -114.2 | -125.9, -125.4, -134.5, -117.3, -116.1 | -125.9, -125.0, -122.4, -113.6, -112.5 |
 
 The model's sensitivity ratio (Rc fine over Rc wide: 0.24, 0.38, 0.20) follows the fine bench's
 (0.25, 0.41, 0.20). The full sweeps (phase and amplitude to each lock edge, lock range against
@@ -193,18 +217,12 @@ Rc, the offset over 1000 draws, phase noise against offset) are in the model's s
 
 ## Limits and open items
 
-- Phase noise (stretch, missed; design review R12 open in signoff/pending): the estimate is -96
-  to -98 dBc/Hz at 1 MHz, set by the FM of vbv and vbs. A low-pass on both (outside the drawn
-  core, bypassed at start-up) was tried three times on a copy and not installed: it made them
-  24-27 dB quieter, but the switched bypass kicked both nets by 6-7 mV as it opened (or, at
-  ss_cold, opened with them 20-25 mV short of their regulators), and the steered start-up runs
-  no longer ended locked. With it the tuning nets' own term (-112 to -113 dBc/Hz, the 5 kOhm
-  driver included) would still keep the sum near -111 (design failures, 41). If your radio
-  needs less, filter vbv and vbs outside with care for start-up, or budget the phase noise above.
-- Wide reach of +-80 deg (stretch, missed): the signed-off reach is a lower bound, 67.9 deg
+- Wide reach of +-80 deg (stretch, missed): the signed-off reach is a lower bound, 67.7 deg
   worst (ss_cold, 2483.5 MHz).
 - The buffers' follower gates reach vdd + A/2 (2.63 V at ff_hot) against the substrate; their
-  gate-source, gate-drain and drain-source voltages stay below 1.98 V (stress bench).
+  gate-source, gate-drain and drain-source voltages stay below 1.98 V (stress bench). The vbs
+  bypass switch's gate likewise rises about 0.18 V over vdd as vbs comes up, some 40 ns after
+  enable (ff_hot; its other terminal voltages stay below 1.98 V).
 - The inductors are lumped models (Q = 10) without mismatch; see "Inductor matching".
 
 ## Layout
