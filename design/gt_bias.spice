@@ -11,7 +11,7 @@
 * vbv, vbs: two-stage buffers (nfet pair, pfet mirror, pfet pull-up, nfet sink): mA into
 *   their RC loads at start-up, ~0.2 mA static
 * vbv, vbs low-pass: each buffer drives an inner node (vbvr, vbsr) and the port through 150 k
-*   (phase noise); a bypass shorts it from power-down until 0.36-0.66 us after enable
+*   (phase noise); a bypass shorts it from power-down until 0.47-0.92 us after enable
 * device-voltage hazard: nothing over vdd = 1.98 V at ff_hot, so no node may pass a rail
 *   while a terminal of the same device sits on the other (design failures)
 * enable sequence: enb falls (divider switches, enc's pull-up on); enc rises against its
@@ -331,7 +331,7 @@ XCLV2 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCLV3 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCLV4 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCLV5 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* start-up bypass across each filter: on in power-down, opens 0.36-0.66 us after enable
+* start-up bypass across each filter: on in power-down, opens 0.47-0.92 us after enable
 *   (ff_hot to ss_cold), well after the pair has settled: an opening inside the start-up
 *   bench's window kicked the ports 6-7 mV and the phase drifted past its lock test
 * vbv: pfet over the upper swing, nfet under it (the pfet alone is off below |Vtp|: the port
@@ -348,9 +348,10 @@ XRBX bpn bpx vss sky130_fd_pr__res_high_po w=1 l=60.4
 *   (1/0.5 added ~47 nA at ff_hot)
 XPPV vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPPS vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bypass timer: enc through 560 k into 1.06 pF, held at vss by pdg (power-down, disable)
+* bypass timer: enc through 560 k into 1.35 pF, held at vss by pdg (power-down, disable)
+*   1.06 pF opened it at 0.35 us at ff_hot, where a 400-ns start-up run would see it
 XRBT enc ndb vss sky130_fd_pr__res_high_po w=0.35 l=600
-XCBT ndb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCBT ndb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XRST ndb pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * na = not ndb, bpg = ndb (low = bypass on), bpn = not ndb (high = bypass on)
 * each level that an edge kicks outward is held inside its rail by a bleeder with no current

@@ -151,11 +151,11 @@ the schematic. The build that followed (this one) answers each case as below.
      - The model's estimate adds FM from vbv, vbs (shared) and each core's vtf: .noise of the
        net times its df/dV, measured (vbv, vbs raised 20 mV at gt_core's port; vtf from the
        tunings): -96 to -98 dBc/Hz, vbv and vbs dominant. Then a low-pass on vbv and vbs in
-       gt_bias: 150 kOhm into each port, bypassed from power-down until 0.36-0.66 us after
+       gt_bias: 150 kOhm into each port, bypassed from power-down until 0.47-0.92 us after
        enable, when the pair has settled (three earlier attempts opened it inside the start-up
        window and broke the start-up bench's lock; design failures 41): -112.5 to -116.1 dBc/Hz.
      - model bench's pn_1mhz_dbc (stretch row, met) with each term; the startup bench's upper
-       +60 deg run and the stress bench's wide wake run go on to 800 ns, past the bypass
+       +60 deg run and the stress bench's wide wake run go on to 1000 ns, past the bypass
        opening; bias_loop breaks the loops at the regulators' inner nodes
    * - R13
      - Range switching while running: no bench changes range with the pair locked; the datasheet's
@@ -185,7 +185,7 @@ the schematic. The build that followed (this one) answers each case as below.
        1.3 times the work of four on this machine (a measured batch), so the work, not the
        parallelism, sets the time.
      - .ci/run prints each configuration's wall time: clean-clone CI of b508f94 (with the model
-       bench, the range-switch and power-down runs, two 800-ns runs a corner past the bias
+       bench, the range-switch and power-down runs, two 1000-ns runs a corner past the bias
        low-pass's bypass opening and two circuit faults), 1238 s for `make test` (1070 s of it
        the pair's spec check); steer runs and wide probes 150 ns,
        pair/band/supply and the stress pin runs 100 ns

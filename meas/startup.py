@@ -12,8 +12,8 @@
    its midpoint) with the fixed 1 mV imbalance on each tank (.ic), at +Vd(60), -Vd(60) (wide) at
    both common modes and at Vd = 0 in the fine range at the lower one (at both, the two fine runs
    settled within 2.2 ns of each other at every corner, never the worst, in the clean-clone CI of
-   8149343 and a whole run of commit 21029c0), 300 ns each (+Vd(60) at the upper common mode
-   800 ns, past the opening of gt_bias's start-up bypass), with one fixed trrandom seed: three
+   8149343 and a whole run of commit 21029c0), 400 ns each (+Vd(60) at the upper common mode
+   1000 ns, past the opening of gt_bias's start-up bypass), with one fixed trrandom seed: three
    seeds settled within 2 ns of each other at tt and 0.3 ns at ss, 85 C, 1.62 V, since the tuning
    node's recovery, not the start phase, sets the time (design review R14).
    Each tank also carries a trrandom current: gaussian, a new value every 50 ps, sigma = 0.74 uA,
@@ -24,8 +24,8 @@ Prints t_settle_ns (the worst run: both amplitudes within 1 dB and the phase wit
 to stay), and each run's time. "Final" is the steady state, not the run's own end: for +-60 deg
 the phase and amplitudes of the enabled-from-start run that found Vd(60) (mirrored for -60), for
 Vd = 0 a phase of zero (the pair is symmetric at a corner) and the run's own final amplitudes;
-so a drift slower than the 300-ns run cannot pass for settled (the worst run settles by
-about 195 ns, so each run shows 100 ns of staying). Exits non-zero on any failed simulation or measurement.
+so a drift slower than the run cannot pass for settled (the worst run settles by about
+195 ns, so each run shows 200 ns of staying). Exits non-zero on any failed simulation or measurement.
 """
 import sys
 from pathlib import Path
@@ -39,10 +39,12 @@ EDGE = {2400.0: "lo", 2483.5: "hi"}   # names of the band's edges in the printed
 SEEDS = (11,)   # one seed: three settled within 2 ns of each other (tt; design review R14)
 T_ENABLE = 0.15e-9
 OUTS = "v(out1p) v(out1n) v(out2p) v(out2n)"
-T_RUN_NS = 300
-# gt_bias's vbv/vbs low-pass: its start-up bypass opens 0.36-0.66 us after enable (ff_hot to
+# 400 ns: at ss_hot_lv (a crossing) a +60 deg run still drifted 1.1 deg over 250-300 ns, past
+#   the lock test; 0.12 deg over 350-400 ns
+T_RUN_NS = 400
+# gt_bias's vbv/vbs low-pass: its start-up bypass opens 0.47-0.92 us after enable (ff_hot to
 # ss_cold); one run a corner goes past it, so a kick there cannot pass for settled
-LONG_CASE, T_LONG_NS = "hi_wide_p60", 800
+LONG_CASE, T_LONG_NS = "hi_wide_p60", 1000
 
 START_BODY = """ven en_src 0 pwl(0 0 100p 0 200p {vdd})
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}

@@ -9,7 +9,7 @@ Runs, enabled from the start with the 1 mV tank imbalance (100 ns: the swing is 
     its mirror image (the cores swap roles, and every pair of both cores is listed), so it is not
     run: a whole run of commit 21029c0 ran both at every corner, and each -60 run's worst pair
     was the +60 run's device in the other core, within 3.5 mV (at most 1.566 V, ff_hot).
-and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide (800 ns: past the
+and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide (1000 ns: past the
 opening of gt_bias's start-up bypass of the vbv/vbs low-pass) and fine (200 ns),
 with the start-up bench's edge, imbalance and tank noise; and two to power-down while running
 (en falls at 80 ns, 260 ns), Vd = 0 at vdd/2, wide and fine.
@@ -67,9 +67,9 @@ inz2 xdut.t2p xdut.t2n dc 0 trrandom(2 50p 0 0.74u 0)"""
 OFF = "ven en_src 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)"
 
 
-# the wide-range wake run goes on past gt_bias's vbv/vbs low-pass bypass opening, 0.36-0.66 us
+# the wide-range wake run goes on past gt_bias's vbv/vbs low-pass bypass opening, 0.47-0.92 us
 # after enable (ff_hot to ss_cold)
-WAKE_LONG = "800n"
+WAKE_LONG = "1000n"
 
 
 def body(nodes, name, wake=False, off=False, stop=None):

@@ -44,7 +44,7 @@ amplitude 0.725 V; fine ratio 0.406 (ss_cold); start-up 194 ns (ss_cold); offset
 samples; 17.4 mA on, 10.9 nA off (ff_hot); relock after a range switch 45 ns (ss_cold); every row of
 the project's own is met too. The phase-noise stretch row is met, -112.5 dBc/Hz at 1 MHz (ff_hot;
 the model's estimate), since vbv and vbs reach the core through a low-pass whose start-up bypass
-opens 0.36-0.66 us after enable (design review R12; design failures, 41); the +-80 deg reach stretch
+opens 0.47-0.92 us after enable (design review R12; design failures, 41); the +-80 deg reach stretch
 rows are printed as missed. signoff/pending is empty. `signoff run signoff/gt_core.toml`: SIGNOFF
 PASS (DRC, LVS, extraction, the symmetry row, the layout fault caught); the circuit faults are
 caught by fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole

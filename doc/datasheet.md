@@ -21,7 +21,7 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 | pin | direction | level | notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | |
-| en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases; the bias low-pass's bypass opens 0.36-0.66 us after it (see "Start-up and the bias low-pass") |
+| en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases; the bias low-pass's bypass opens 0.47-0.92 us after it (see "Start-up and the bias low-pass") |
 | range | in | CMOS, 1 = fine, 0 = wide | 0.5 pF to vss on chip, decoded in gt_bias. You may switch it while the pair runs (see "Switching range") |
 | vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with 17.5 kOhm to vss when enabled and draws nothing in power-down (see "Driving the tuning pins") |
 | ibias | in | sinks 20 uA | from your reference's pfet mirror; opened in power-down |
@@ -125,17 +125,17 @@ tuning nets' term leads: -112.5 dBc/Hz at 1 MHz at ff_hot, -114.2 at tt, -116.1 
 
 ### Start-up and the bias low-pass
 
-vbv and vbs, the varactor and switch biases shared by both cores, each reach gt_core through a
-150 kOhm low-pass in gt_bias (with the core's and its own capacitance, a corner near 40 kHz):
-their regulators' noise would otherwise set the phase noise (-96 to -98 dBc/Hz at 1 MHz without
-it, -112.5 to -116.1 with it). A filter that slow cannot follow the start-up, so a switch across
-each resistor, on in power-down, carries the start-up and opens 0.36 us (ff_hot) to 0.66 us
-(ss_cold) after the enable edge, long after the pair has settled. As it opens the phase moves by
-less than 1 deg, and the ports' residue decays with the filter's 3.6 us (800-ns runs from the enable edge at
-+60 deg; the start-up bench runs its upper +60 deg case past the opening at every corner and
-still finds it within 5 deg of final). So within the first 0.66 us after enable the phase noise
-is that of the unfiltered biases; for the full figure, wait about 1 us. If you cycle en faster
-than that, the bypass never opens.
+vbv and vbs, the varactor and switch biases shared by both cores, each reach gt_core through a 150
+kOhm low-pass in gt_bias (with the core's and its own capacitance, a corner near 40 kHz): their
+regulators' noise would otherwise set the phase noise (-96 to -98 dBc/Hz at 1 MHz without it, -112.5
+to -116.1 with it). A filter that slow cannot follow the start-up, so a switch across each resistor,
+on in power-down, carries the start-up and opens 0.47 us (ff_hot) to 0.92 us (ss_cold) after the
+enable edge, long after the pair has settled. As it opens the phase moves by less than 1 deg, and
+the ports' residue decays with the filter's 3.6 us (1000-ns runs from the enable edge at +60 deg;
+the start-up bench runs its upper +60 deg case past the opening at every corner and still finds it
+within 5 deg of final). So within the first 0.92 us after enable the phase noise is that of the
+unfiltered biases; for the full figure, wait 1 us. If you cycle en faster than that, the bypass
+never opens.
 
 Running, the ports sit 6-11 mV off the regulators (the core returns 40-75 nA through the filter);
 every figure here includes it.

@@ -267,18 +267,22 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     at the disable edge); and the inner node vbsr, without the port's 24 pF, collapses before the
     bypass closes, so the range decode's pin filter went 9.6 mV below vss (runs: signoff sim of the
     startup and stress benches on the copy, and scratch reruns of their decks). Fix (fourth
-    attempt): the bypass opens late, 0.36-0.66 us after enable (ff_hot to ss_cold; timer 560 kOhm
-    into 1.06 pF), when the pair has long settled, so the start-up bench's 300-ns window sees the
-    pair as it ran before; at the opening the phase moves by under 1 deg (scratch 800-ns reruns of
-    the start-up bench's +60 deg decks). What it took: a low-Vth nfet for vbs's bypass and an nfet
-    beside vbv's pfet (the pfet alone is off below |Vtp|, and the port lagged vbvr 1 V at ss_cold);
-    port pull-downs of W/L 0.42/2 (1/0.5 leaked through 150 kOhm into vbs's offset); the bypass
-    gates behind 20 kOhm, their drivers sized and bled so that no edge takes a device past 1.98 V at
-    ff_hot (bpg's pull-down W = 32, bpn's pull-up W = 32, no cascode node; the vbs bypass's own gate
-    still rises 0.18 V over vdd as vbs comes up, against the substrate only). The start-up bench's
-    upper +60 deg run and the stress bench's wide wake run now go on to 800 ns, past the opening;
-    the bias_loop bench breaks the loops at the inner nodes. Phase noise at 1 MHz (model bench):
-    -112.5 dBc/Hz at ff_hot, -114.2 tt, -116.1 ss_cold (the tuning net's term fell too, to -113.6 to
+    attempt): the bypass opens late, 0.47-0.92 us after enable (ff_hot to ss_cold; timer 560 kOhm
+    into 1.35 pF), when the pair has long settled, so the start-up bench's 400-ns runs see the pair
+    as it ran before; at the opening the phase moves by under 1 deg (scratch 1000-ns reruns of the
+    start-up bench's +60 deg decks, and ss_rc_low). What it took: a low-Vth nfet for vbs's bypass
+    and an nfet beside vbv's pfet (the pfet alone is off below |Vtp|, and the port lagged vbvr 1 V
+    at ss_cold); port pull-downs of W/L 0.42/2 (1/0.5 leaked through 150 kOhm into vbs's offset);
+    the bypass gates behind 20 kOhm, their drivers sized and bled so that no edge takes a device
+    past 1.98 V at ff_hot (bpg's pull-down W = 32, bpn's pull-up W = 32, no cascode node; the vbs
+    bypass's own gate still rises 0.18 V over vdd as vbs comes up, against the substrate only). The
+    start-up bench's upper +60 deg run and the stress bench's wide wake run now go on to 1000 ns,
+    past the opening, and its other runs to 400 ns (make crossings found a +60 deg run at ss_hot_lv
+    still drifting 1.1 deg over 250-300 ns, past the bench's lock test; the filter's added load
+    slows vbv's rise, and the earlier gt_bias drifted 1.05 deg in the same deck; 0.12 deg over
+    350-400 ns; with 1.06 pF the bypass opened at 0.35 us at ff_hot, inside a 400-ns run); the
+    bias_loop bench breaks the loops at the inner nodes. Phase noise at 1 MHz (model bench): -112.5
+    dBc/Hz at ff_hot, -114.2 tt, -116.1 ss_cold (the tuning net's term fell too, to -113.6 to
     -117.3: probably vbv's noise coupled through the varactors); start-up 193.6 ns at ss_cold
     (signoff run of the copy).
 42. **The range decode's switch gates go past the rails at the disable edge** (the stress
