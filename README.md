@@ -34,8 +34,8 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-From the clean-clone CI of commit b508f94 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
-0, 1238 s for `make test`, 20.9 min for the whole of `.ci/run`): every binding row of the
+From the clean-clone CI of commit f315134 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
+0, 1468 s for `make test`, 24.8 min for the whole of `.ci/run`): every binding row of the
 specification is met at every corner with gt_core simulated from its extracted layout (gt_bias and
 the buffers as schematics, which is why signoff words each row "on the schematic"), and the model
 agrees with the extracted pair within 2.16 deg over +-45 deg (model_agreement, at most 5). Worst
