@@ -187,5 +187,6 @@ the schematic. The build that followed (this one) answers each case as below.
      - .ci/run prints each configuration's wall time: clean-clone CI of f315134 (with the model
        bench, the range-switch and power-down runs, two 1000-ns runs a corner past the bias
        low-pass's bypass opening and two circuit faults), 1468 s for `make test` (1290 s of it
-       the pair's spec check); steer runs and wide probes 150 ns,
+       the pair's spec check; a second clean-clone run, of 408498b with only documents changed,
+       1668 s, every step slower, the layout's too); steer runs and wide probes 150 ns,
        pair/band/supply and the stress pin runs 100 ns
