@@ -11,7 +11,7 @@
 *   current run:  Ti = i_x/i_y,  i_x = (v(fb) - v(out))/R into the resistor, i_y = 1 - i_x
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)   (closed loop = 1/(1 + T); T > 0 at low frequency)
 * loads as in the pair: vbv 4 x (2 kOhm + 5 pF) and 50 fF; vbs 4 x (2 kOhm + 6 pF),
-*   4 x (10 kOhm + 2 pF), the gate-drive bleeders, 50 fF
+*   4 x (10 kOhm + 2 pF), 50 fF (the gate-drive bleeders are gt_bias's own, on vbsr)
 * replicas sized as XRF1 and XRS12 in design/gt_bias.spice: keep them equal
 * prints pm_*_deg, ugf_*_mhz, gm_*_db; no crossover found, no figure
 .include ../design/gt_bias.spice
@@ -36,7 +36,7 @@ cv2 gv2 0 5p
 cv3 gv3 0 5p
 cv4 gv4 0 5p
 cvw vbv 0 50f
-* vbs load: segment B, switch channels, drive bleeders (fine range), wire
+* vbs load: segment B, switch channels, wire
 XRB1 vbs gb1 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB2 vbs gb2 0 sky130_fd_pr__res_high_po w=1 l=5
 XRB3 vbs gb3 0 sky130_fd_pr__res_high_po w=1 l=5
@@ -53,8 +53,6 @@ cs1 gs1 0 2p
 cs2 gs2 0 2p
 cs3 gs3 0 2p
 cs4 gs4 0 2p
-XRL1 vbs vdd 0 sky130_fd_pr__res_high_po w=0.35 l=53
-XRL2 vbs 0 0 sky130_fd_pr__res_high_po w=0.35 l=53
 csw vbs 0 50f
 .ends loopenv
 

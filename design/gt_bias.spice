@@ -112,7 +112,7 @@ XRD enc ndl vss sky130_fd_pr__res_high_po w=0.35 l=195
 XCD ndl vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * disable: pdg pulls ndl down, so enbd rises 16-64 ns after en falls, not 78 ns (ff_hot) to
 *   over 180 ns (ss_cold): the decode lowers the switch gates while vbs and its soft rails
-*   still hold every node inside the rails (after their collapse: 2.5 mV past; design failures)
+*   still hold the decode's devices within 1.98 V (after their collapse: 1.9825 V; design failures)
 * gate filter, 186 k and ~60 fF: pdg's 50 mV dip at the enable edge took ndl 80 uV below vss
 * W/L 8/0.15: ndl's fall in time at ss_cold, where pdf reaches only ~0.85 V (2/0.25: 80 ns)
 XRPD pdg pdf vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -309,8 +309,8 @@ XCCV dvo vbvr sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
 * phase noise (design review R12): the regulators drive the inner nodes vbvr, vbsr, and each
 *   port is fed through 150 k into its load (vbv: ~16 pF in the core and 9 pF here; vbs: ~24 pF
 *   in the core): their noise at 1 MHz 24-27 dB lower
-* the core returns 40-75 nA on each port (switch channels): running, the ports sit 6-11 mV off
-*   vbvr, vbsr (stress runs, ss_cold and ff_hot), a bias shift every bench sees
+* the core draws or returns 40-75 nA on each port: running, the ports sit 6-11 mV off vbvr,
+*   vbsr (stress runs, ss_cold and ff_hot), a bias shift every bench sees
 XRFV1 vbvr rfv1 vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRFV2 rfv1 rfv2 vss sky130_fd_pr__res_high_po w=1 l=152.7
 XRFV3 rfv2 vbv vss sky130_fd_pr__res_high_po w=1 l=152.7
@@ -336,19 +336,24 @@ XCLV5 clv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 *   bench's window kicked the ports 6-7 mV and the phase drifted past its lock test
 * vbv: pfet over the upper swing, nfet under it (the pfet alone is off below |Vtp|: the port
 *   lagged vbvr 1 V at ss_cold)
-XBYV vbv bgx vbvr vbvr sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=12.47 pd=85.28 ps=91.74
+* W=80 and the nfet's 40: the port within ~7 mV of vbvr by 80 ns at ss_cold (W=40 alone: 36 mV)
+XBYV vbv bgx vbvr vbvr sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XBYW vbv bpw vbvr vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* vbs: low-Vth nfet, ~0.1 V more overdrive at vdd/2 and ss_cold than the standard one
+* vbs: low-Vth nfet, ~0.1 V more overdrive at vdd/2 and ss_cold than the standard one;
+*   W=160: the port within ~15 mV of vbsr by 80 ns at ss_cold
+* hazard: its gate, behind XRBX, rides ~0.18 V over vdd as vbs rises (ff_hot), against the
+*   substrate only; gate-source and gate-drain stay under 1.98 V
 XBYS vbs bpx vbsr vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 * gate resistors 20 k: the channels' kicks stay on the gates, off bpg and bpn
 XRBG bpg bgx vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRBW bpn bpw vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRBX bpn bpx vss sky130_fd_pr__res_high_po w=1 l=60.4
 * port pull-downs for power-down; W/L 0.42/2: little leakage at pdg's 46 mV when on
-*   (1/0.5 added ~47 nA at ff_hot)
+*   (at 1/0.5 vbs's port sat 6 mV under vbsr at ff_hot, 6 mV over it now)
 XPPV vbv pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPPS vbs pdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bypass timer: enc through 560 k into 1.35 pF, held at vss by pdg (power-down, disable)
+* bypass timer: enc through 560 k into 1.35 pF; pdg resets it at disable (bypass on ~12 ns
+*   after en falls, ff_hot) and holds it in power-down
 *   1.06 pF opened it at 0.35 us at ff_hot, where a 400-ns start-up run would see it
 XRBT enc ndb vss sky130_fd_pr__res_high_po w=0.35 l=600
 XCBT ndb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
@@ -356,6 +361,7 @@ XRST ndb pdg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * na = not ndb, bpg = ndb (low = bypass on), bpn = not ndb (high = bypass on)
 * each level that an edge kicks outward is held inside its rail by a bleeder with no current
 *   in power-down (at ff_hot vdd is the device limit itself)
+* na: least size on ndb's slow ramp
 XLAP na ndb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLAN na ndb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * na low 31-38 mV above vss, ~20 uA
@@ -368,6 +374,7 @@ XLRG bpg vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 XLRE enc bpg vss sky130_fd_pr__res_high_po w=0.35 l=107
 * W=32: holds bpn inside vdd against the gates' kick as vbs rises (~9 uA through XRBX)
 XLCP bpn bpg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* W=4: bpn ~7 mV up against XLRU's 40 uA
 XLCN bpn bpg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bpn high ~2.7 mV inside vdd in the bypass (to enb, 20 uA); low 6-8 mV above vss once open
 XLRN bpn enb vss sky130_fd_pr__res_high_po w=0.35 l=107

@@ -136,9 +136,10 @@ MOS_MODEL = re.compile(r"fet_01v8(_lvt)?$")
 
 def mos_pairs(netlist, prefix, ports):
     """Gate-source, gate-drain and drain-source pairs of every MOSFET (an X line of a *fet_01v8 or
-    *fet_01v8_lvt model; another *fet model raises) inside the one .subckt of `netlist`, as probed from the bench: an inner node n becomes
-    PREFIX.n, a port p becomes ports[p], vss becomes 0. Raises on a missing file, no subcircuit,
-    a port without a probe name, or no MOSFET."""
+    *fet_01v8_lvt model; another *fet model raises) inside the one .subckt of `netlist`, as
+    probed from the bench: an inner node n becomes PREFIX.n, a port p becomes ports[p], vss
+    becomes 0. Raises on a missing file, no subcircuit, a port without a probe name, or no
+    MOSFET."""
     netlist = Path(netlist)
     try:
         lines = netlist.read_text().splitlines()

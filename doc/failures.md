@@ -308,3 +308,8 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     more tunings at vdd/2 -+ 0.2 and -+ 0.45 V, and a monotone piecewise cubic (PCHIP) through
     every tuning from seven points on; where an edge still lies beyond the data (the fine range
     at ff_hot) the sweep stops at the data's end and says so.
+44. **bias_loop's vbs load counted the range decode's bleeders twice** (found at the review of
+    the low-pass): the bench hung two ~50 kOhm bleeders on vbs beside gt_bias's own XRLI, XRLB;
+    with the low-pass they sat on the port, behind 150 kOhm, where the pair has none.
+    Fix: the bench's copies removed; the vbs loop's margins moved by 0.05 deg and 0.03 dB
+    (signoff sim of bias_loop at the three corners).
