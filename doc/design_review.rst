@@ -184,9 +184,8 @@ the schematic. The build that followed (this one) answers each case as below.
        400; fine and offset runs 100 ns, offset at a 10-ps step. Eight ngspice at once do only
        1.3 times the work of four on this machine (a measured batch), so the work, not the
        parallelism, sets the time.
-     - .ci/run prints each configuration's wall time: clean-clone CI of f315134 (with the model
+     - .ci/run prints each configuration's wall time: clean-clone CI of 671a02c (with the model
        bench, the range-switch and power-down runs, two 1000-ns runs a corner past the bias
-       low-pass's bypass opening and two circuit faults), 1468 s for `make test` (1290 s of it
-       the pair's spec check; a second clean-clone run, of 408498b with only documents changed,
-       1668 s, every step slower, the layout's too); steer runs and wide probes 150 ns,
+       low-pass's bypass opening and two circuit faults), 1657 s for `make test` (1447 s of it
+       the pair's spec check; f315134, with the same runs, took 1468 s); steer runs and wide probes 150 ns,
        pair/band/supply and the stress pin runs 100 ns

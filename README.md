@@ -34,10 +34,9 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-From the clean-clone CI of commit f315134 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
-0, 1468 s for `make test`, 24.8 min for the whole of `.ci/run`; a second clean-clone run, of commit
-408498b with only documents changed, took 1668 s and 28.3 min, every step slower, gt_core's layout
-checks by a third): every binding row of the specification is met at every corner with gt_core
+From the clean-clone CI of commit 671a02c (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
+0, 1657 s for `make test`, 28.0 min for the whole of `.ci/run`; f315134, with the same runs, took
+1468 s and 24.8 min): every binding row of the specification is met at every corner with gt_core
 simulated from its extracted layout (gt_bias and the buffers as schematics, which is why signoff
 words each row "on the schematic"), and the model agrees with the extracted pair within 2.16 deg
 over +-45 deg (model_agreement, at most 5). Worst figures: band margin 32.3 MHz (ss_cold); wide
@@ -46,12 +45,13 @@ start-up 194 ns (ss_cold); offset -1.32 deg over 30 samples; 17.4 mA on, 10.9 nA
 relock after a range switch 45 ns (ss_cold); every row of the project's own is met too. The
 phase-noise stretch row is met, -112.5 dBc/Hz at 1 MHz (ff_hot; the model's estimate), since vbv and
 vbs reach the core through a low-pass whose start-up bypass opens 0.47-0.92 us after enable (design
-review R12; design failures, 41); the +-80 deg reach stretch rows are printed as missed.
-signoff/pending is empty. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS, extraction,
-the symmetry row, the layout fault caught); the circuit faults are caught by fine_sensitivity
-(tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per corner figures,
-curves and application notes are in the datasheet; the full sweeps in the model's sweeps (both under
-doc/). signoff/pending, which `make test` prints, lists what is not yet built or met.
+review R12; design failures, 41); the +-80 deg reach stretch rows are printed as missed and listed
+in signoff/pending, its one row. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS,
+extraction, the symmetry row, the layout fault caught); the circuit faults are caught by
+fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per
+corner figures, curves and application notes are in the datasheet; the full sweeps in the model's
+sweeps (both under doc/). signoff/pending, which `make test` prints, lists what is not yet built or
+met.
 
 ## Set up and run
 

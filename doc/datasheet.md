@@ -41,8 +41,8 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 
 ## Performance
 
-From the clean-clone CI of commit f315134 (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS,
-exit 0, 1468 s for `make test`). gt_core extracted, gt_bias and the buffers
+From the clean-clone CI of commit 671a02c (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS,
+exit 0, 1657 s for `make test`). gt_core extracted, gt_bias and the buffers
 schematic ("extracted" below; signoff words these "on the schematic"); the phase offset over 30
 fixed-seed mismatch samples at tt. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
 cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row and every row of the
@@ -53,28 +53,28 @@ stretch rows are missed (see "Limits and open items").
 |---|---|---|---|---|---|---|---|
 | Pair locked in the 2.4 GHz ISM band, mid-scale tuning, zero differential | at least 2400, at most 2483.5 | 2446.6 | MHz | tt | 2446.6 | 2446.6 | met (extracted) |
 | Common-mode tuning over the pins' range covers 2400 to 2483.5 MHz, both cores locked | at least 0 | 32.279 | MHz | ss_cold | 32.279 | 131.05 | met (extracted) |
-| Wide range: most positive locked phase difference | at least 60 | 67.683 | deg | ss_cold | 67.683 | 75.905 | met (extracted) |
-| Wide range: most negative locked phase difference | at most -60 | -67.586 | deg | ss_cold | -75.793 | -67.586 | met (extracted) |
-| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7251 | V | ss_cold | 0.7251 | 0.85768 | met (extracted) |
+| Wide range: most positive locked phase difference | at least 60 | 67.683 | deg | ss_cold | 67.683 | 75.889 | met (extracted) |
+| Wide range: most negative locked phase difference | at most -60 | -67.586 | deg | ss_cold | -75.784 | -67.586 | met (extracted) |
+| Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7251 | V | ss_cold | 0.7251 | 0.8577 | met (extracted) |
 | Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40619 |  | ss_cold | 0.20364 | 0.40619 | met (extracted) |
 | Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 193.62 | ns | ss_cold | 143.66 | 193.62 | met (extracted) |
-| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.3228 | deg | tt sample 7 | -1.3228 | 0.68116 | met (extracted), 30 samples |
+| Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.3228 | deg | tt sample 7 | -1.3228 | 0.68117 | met (extracted), 30 samples |
 | Active current, enabled | at most 22 | 17.382 | mA | tt | 17.382 | 17.382 | met (extracted) |
 | Power-down current, disabled, fast corner at 85 C | at most 1 | 0.010947 | uA | ff_hot | 0.010947 | 0.010947 | met (extracted) |
-| Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 | 2.16 | deg | ss_cold | 0.8035 | 2.16 | met (model against extracted) |
+| Model phase against the transistors' locked phase, over -45 to +45 deg | at most 5 | 2.16 | deg | ss_cold | 0.8034 | 2.16 | met (model against extracted) |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 | -112.5 | dBc/Hz | ff_hot | -116.1 | -112.5 | met (model) (stretch) |
-| Wide range reaches +80 deg, locked | at least 80 | 67.683 | deg | ss_cold | 67.683 | 75.905 | missed (extracted) (stretch) |
-| Wide range reaches -80 deg, locked | at most -80 | -67.586 | deg | ss_cold | -75.793 | -67.586 | missed (extracted) (stretch) |
+| Wide range reaches +80 deg, locked | at least 80 | 67.683 | deg | ss_cold | 67.683 | 75.889 | missed (extracted) (stretch) |
+| Wide range reaches -80 deg, locked | at most -80 | -67.586 | deg | ss_cold | -75.784 | -67.586 | missed (extracted) (stretch) |
 | Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8954 | V | ff_hot | 1.6374 | 1.8954 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device through a range switch each way while the pair runs (R13) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.332 | ns | ss_cold | 20.985 | 45.332 | met (extracted) |
 | Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.27887 | deg | ss_cold | -0.27887 | -0.070273 | met (extracted) |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 55.959 | deg | ff_hot | 55.959 | 59.429 | met (extracted) |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 65.648 | deg | ff_hot | 65.648 | 66.676 | met (extracted) |
-| Gain margin of the vbv regulator's loop | at least 10 | 17.919 | dB | ss_cold | 17.919 | 22.207 | met (extracted) |
-| Gain margin of the vbs regulator's loop | at least 10 | 13.558 | dB | ff_hot | 13.558 | 14.448 | met (extracted) |
+| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 55.959 | deg | ff_hot | 55.959 | 59.43 | met (extracted) |
+| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 65.701 | deg | ff_hot | 65.701 | 66.713 | met (extracted) |
+| Gain margin of the vbv regulator's loop | at least 10 | 17.92 | dB | ss_cold | 17.92 | 22.207 | met (extracted) |
+| Gain margin of the vbs regulator's loop | at least 10 | 13.589 | dB | ff_hot | 13.589 | 14.473 | met (extracted) |
 
 Figures per corner (extracted, same run):
 
@@ -217,7 +217,7 @@ Rc, the offset over 1000 draws, phase noise against offset) are in the model's s
 
 ## Limits and open items
 
-- Wide reach of +-80 deg (stretch, missed): the signed-off reach is a lower bound, 67.7 deg
+- Wide reach of +-80 deg (stretch, missed; listed in signoff/pending): the signed-off reach is a lower bound, 67.7 deg
   worst (ss_cold, 2483.5 MHz).
 - The buffers' follower gates reach vdd + A/2 (2.63 V at ff_hot) against the substrate; their
   gate-source, gate-drain and drain-source voltages stay below 1.98 V (stress bench). The vbs
