@@ -45,7 +45,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gt_meas import MeasureError, osc  # noqa: E402
+from gt_meas import MeasureError, fig, osc  # noqa: E402
 from gt_meas.deck import ROOT, core_probes, env, pair_deck, run_cli, run_many  # noqa: E402
 from gt_meas.wave import read_wrdata  # noqa: E402
 
@@ -347,7 +347,7 @@ def main():
         print(f"# the model refuses the sweep ({exc}); round 2 not run")
         err = mparams.phase_error_deg(p1, first, "wide", log=lambda s: print("# " + s),
                                       check_sign=False)
-        print(f"phase_err_deg = {err:.4g}")
+        print(fig("phase_err_deg", err))
         return 0
     vd45 = mparams.vd_for_phase(p1, 45.0, "wide")
     print(f"# first model: Vd(45 deg) = {vd45 * 1e3:.2f} mV", flush=True)
@@ -416,19 +416,19 @@ def main():
     rows = write_sweep()
 
     p = mparams.params_from_data(data)
-    print(f"a_ms = {p.a * 1e3:.5g}")
-    print(f"b_ms_per_v2 = {p.b * 1e3:.5g}")
-    print(f"c_diff_pf = {p.c * 1e12:.5g}")
+    print(fig("a_ms", p.a * 1e3))
+    print(fig("b_ms_per_v2", p.b * 1e3))
+    print(fig("c_diff_pf", p.c * 1e12))
     for rng in ("wide", "fine"):
-        print(f"g_l_{rng}_ms = {p.g_l[rng] * 1e3:.5g}")
-        print(f"rc_{rng}_ohm = {p.rc(rng):.5g}")
-        print(f"dfl_{rng}_mhz = {p.dfl[rng] / 1e6:.5g}")
-    print(f"sens_ratio_model = {p.dfl['wide'] / p.dfl['fine']:.4g}")
+        print(fig(f"g_l_{rng}_ms", p.g_l[rng] * 1e3))
+        print(fig(f"rc_{rng}_ohm", p.rc(rng)))
+        print(fig(f"dfl_{rng}_mhz", p.dfl[rng] / 1e6))
+    print(fig("sens_ratio_model", p.dfl['wide'] / p.dfl['fine']))
     for rng in ("wide", "fine"):
-        print(f"rc_{rng}_ac_ohm = {1 / p.yc_ac[rng].real:.5g}")
+        print(fig(f"rc_{rng}_ac_ohm", 1 / p.yc_ac[rng].real))
     for net, k in k_net.items():
-        print(f"k_{net}_mhz_per_v = {k / 1e6:.5g}")
-    print(f"k_vtf_mhz_per_v = {k_vtf / 1e6:.5g}")
+        print(fig(f"k_{net}_mhz_per_v", k / 1e6))
+    print(fig("k_vtf_mhz_per_v", k_vtf / 1e6))
     for vd, r in rows:
         m = mparams.predict(p, vd, "wide")
         print(f"# Vd {vd * 1e3:+8.2f} mV: transistors {r['phase_deg']:+7.2f} deg "
@@ -439,10 +439,10 @@ def main():
     pn = mnoise.phase_noise(p, noise_data)
     for k, v in pn.items():
         if k != "total":
-            print(f"pn_{k}_dbc = {v:.4g}")
-    print(f"poly_noise_ratio = {noise_data['poly_noise_ratio']:.4g}")
-    print(f"pn_1mhz_dbc = {pn['total']:.4g}")
-    print(f"phase_err_deg = {err:.4g}")
+            print(fig(f"pn_{k}_dbc", v))
+    print(fig("poly_noise_ratio", noise_data['poly_noise_ratio']))
+    print(fig("pn_1mhz_dbc", pn['total']))
+    print(fig("phase_err_deg", err))
     return 0
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import MeasureError, benches  # noqa: E402
+from gt_meas import MeasureError, benches, fig  # noqa: E402
 
 
 def startup(d):
@@ -40,12 +40,11 @@ def main(argv):
         print("post.py: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figs = BENCHES[argv[1]](d)
+        lines = [fig(name, value) for name, value in BENCHES[argv[1]](d)]
     except MeasureError as exc:
         print(f"post.py {argv[1]}: {exc}", file=sys.stderr)
         return 2
-    for name, value in figs:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import MeasureError, benches, osc  # noqa: E402
+from gt_meas import MeasureError, benches, fig, osc  # noqa: E402
 from gt_meas.deck import band_cms, env, pair_deck, run_cli, run_many, steer  # noqa: E402
 
 EDGE = {2400.0: "lo", 2483.5: "hi"}   # names of the band's edges in the printed figures
@@ -67,7 +67,7 @@ def main():
     cms, _ = band_cms(out)
     edges = [(EDGE[t], vcm) for t, (vcm, _f) in sorted(cms.items())]
     for name, vcm in edges:
-        print(f"vcm_{name}_v = {vcm:.5g}")
+        print(fig(f"vcm_{name}_v", vcm))
     found = steer(out, [(f"vd60_{name}", vcm, 0, 60.0) for name, vcm in edges])
     cases = []
     refs_of = {}
@@ -80,7 +80,7 @@ def main():
         refs_of[f"{name}_wide_p60"] = (a1, a2, ph)
         refs_of[f"{name}_wide_n60"] = (a2, a1, -ph)
         refs_of[f"{name}_fine_0"] = (None, None, 0.0)   # Vd = 0: zero by symmetry
-        print(f"vd60_{name}_mv = {vd60 * 1e3:.5g}")
+        print(fig(f"vd60_{name}_mv", vd60 * 1e3))
         print(f"# {name}: {len(runs)} runs to find Vd(60 deg): phase {ph:.2f} deg")
         cases += [(f"{name}_wide_p60", vcm, vd60, 0), (f"{name}_wide_n60", vcm, -vd60, 0)]
         if name == "lo":
@@ -101,9 +101,9 @@ def main():
     refs = {str(fi): refs_of[fi.parent.name.rsplit("_s", 1)[0]] for fi in files}
     worst, per = benches.settle(files, T_ENABLE, refs)
     for fi in files:
-        print(f"settle_{fi.parent.name}_ns = {per[str(fi)]:.4g}")
+        print(fig(f"settle_{fi.parent.name}_ns", per[str(fi)]))
         print(f"# {fi.parent.name}: final phase {benches.lock_of(fi).phase_deg:+.2f} deg")
-    print(f"t_settle_ns = {worst:.5g}")
+    print(fig("t_settle_ns", worst))
     return 0
 
 

@@ -46,7 +46,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import MeasureError, benches, osc  # noqa: E402
+from gt_meas import MeasureError, benches, fig, osc  # noqa: E402
 from gt_meas.deck import ROOT, core_probes, env, pair_deck, run_cli, run_many, steer  # noqa: E402
 
 PAIRS = ROOT / "benches" / "stress_pairs.txt"
@@ -201,8 +201,8 @@ def main():
     files = [f / f"stress_{f.name}.txt" for f in folders]
     for key in sorted(found):
         vd, ph, runs, last = found[key]
-        print(f"phase_{key}_deg = {ph:.4g}")
-        print(f"vd_{key}_mv = {vd * 1e3:.5g}")
+        print(fig(f"phase_{key}_deg", ph))
+        print(fig(f"vd_{key}_mv", vd * 1e3))
         print(f"# {key}: {len(runs)} runs, the last ({last.name}) is the stress run")
         files.append(last / f"stress_{key}.txt")
     figs, (lk0, wf, fw) = switch(sw / "switch.txt")
@@ -217,7 +217,7 @@ def main():
     cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", (sw / "run.log").read_text())
     print(f"# sw_w: ngspice analysis {cpu[-1] if cpu else '?'} s")
     for k, v in figs.items():
-        print(f"{k} = {v:.5g}")
+        print(fig(k, v))
     sw_file = sw / "stress_sw_w.txt"
     files.append(sw_file)
     wakes = [f for f in files if f.stem.startswith("stress_wake_")]
@@ -235,13 +235,13 @@ def main():
     print(f"# core and buffers: largest {v_core:.4f} V in run {run_c[len('stress_'):]}: {a_c} - {b_c}")
     print(f"# gt_bias: largest {v_bias:.4f} V in run {run_b[len('stress_'):]}: {a_b} - {b_b}")
     print(f"# gt_bias in the switch run: largest {v_bsw:.4f} V: {a_s} - {b_s}")
-    print(f"vox_core_v = {v_core:.5g}")
-    print(f"vox_bias_v = {v_bias:.5g}")
-    print(f"vox_bias_sw_v = {v_bsw:.5g}")
+    print(fig("vox_core_v", v_core))
+    print(fig("vox_bias_v", v_bias))
+    print(fig("vox_bias_sw_v", v_bsw))
     print(f"# power-down runs: core and buffers {v_oc:.4f} V ({run_o[len('stress_'):]}: {a_o} - "
           f"{b_o}), gt_bias {v_ob:.4f} V ({run_p[len('stress_'):]}: {a_p} - {b_p})")
-    print(f"vox_off_v = {max(v_oc, v_ob):.5g}")
-    print(f"vox_max_v = {max(v_core, v_bias, v_bsw, v_oc, v_ob):.5g}")
+    print(fig("vox_off_v", max(v_oc, v_ob)))
+    print(fig("vox_max_v", max(v_core, v_bias, v_bsw, v_oc, v_ob)))
     return 0
 
 

@@ -25,7 +25,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gt_meas import osc  # noqa: E402
+from gt_meas import fig, osc  # noqa: E402
 from gt_meas.deck import band_cms, env, pair_deck, run_cli, run_many  # noqa: E402
 from gt_meas.search import reach_search  # noqa: E402
 from gt_meas.wave import read_wrdata  # noqa: E402
@@ -75,7 +75,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     cms, _ = band_cms(out)
     for target, (vcm, _f) in sorted(cms.items()):
-        print(f"vcm_{EDGE[target]}_v = {vcm:.5g}")
+        print(fig(f"vcm_{EDGE[target]}_v", vcm))
     count = [0]
 
     def batch(kind, timing):
@@ -117,13 +117,13 @@ def main():
     found = reach_search(batch("probe", PROBE), batch("run", JUDGED), keys)
     for (target, side), r in found.items():
         name = f"{EDGE[target]}_{SIDE[side]}"
-        print(f"edge_pred_{name}_mv = {r.vd_pred * 1e3:.4g}")
-        print(f"vd_{name}_mv = {r.best.vd * 1e3:.4g}")
-        print(f"reach_{name}_deg = {r.best.phase_deg:.5g}")
-    print(f"runs = {count[0]}")
-    print(f"reach_pos_deg = {min(r.best.phase_deg for (t, s), r in found.items() if s > 0):.5g}")
-    print(f"reach_neg_deg = {max(r.best.phase_deg for (t, s), r in found.items() if s < 0):.5g}")
-    print(f"amp_min_v = {min(r.best.amp_v for r in found.values()):.5g}")
+        print(fig(f"edge_pred_{name}_mv", r.vd_pred * 1e3))
+        print(fig(f"vd_{name}_mv", r.best.vd * 1e3))
+        print(fig(f"reach_{name}_deg", r.best.phase_deg))
+    print(fig("runs", count[0]))
+    print(fig("reach_pos_deg", min(r.best.phase_deg for (t, s), r in found.items() if s > 0)))
+    print(fig("reach_neg_deg", max(r.best.phase_deg for (t, s), r in found.items() if s < 0)))
+    print(fig("amp_min_v", min(r.best.amp_v for r in found.values())))
     return 0
 
 
