@@ -8,7 +8,7 @@ ven en_src 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 save out1p out1n out2p out2n vdd
 tran 5p 100n 40n 5p
 wrdata band_lo.txt v(out1p) v(out1n) v(out2p) v(out2n)

@@ -13,7 +13,7 @@ vvd vdn 0 {vd}
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 save out1p out1n out2p out2n vdd vdn
 * wide, +Vd
 tran 5p 100n 0 5p

@@ -12,7 +12,7 @@ save out1p out1n out2p out2n
 tran 5p 100n 0 10p
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata offset.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc
 .end

@@ -108,7 +108,7 @@ dc vxs -1.5 1.5 0.025
 let id = (i(vm1p) - i(vm1n)) / 2
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 wrdata dc.txt id
 .endc"""
 
@@ -128,7 +128,7 @@ let yc_re = real(yc)
 let yc_im = imag(yc)
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 wrdata ac.txt y11_re y11_im yc_re yc_im
 .endc"""
 
@@ -154,7 +154,7 @@ let i1d = -(vf1p#branch - vf1n#branch) / 2
 let i2d = -(vf2p#branch - vf2n#branch) / 2
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=12
 wrdata ls.txt i1d i2d
 .endc"""
 
@@ -198,7 +198,7 @@ def noise_body(vtf, f0):
              "* tank impedance probe (no DC, no noise); the noise analyses' input (a dummy)",
              "izt xdut.t1p xdut.t1n dc 0 ac 1",
              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
              "let rchk_ohm = v(rchk) / 1u", "print rchk_ohm > op.txt"]
     for k, (name, node, sweep) in enumerate(outs):
         lines += [f"noise {node} vnin {sweep}", f"setplot noise{2 * k + 1}",
@@ -219,7 +219,7 @@ save {" ".join(nodes)}
 tran {step} {stop} {start} {step}
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata {name} {cols}
 .endc"""
 

@@ -57,7 +57,7 @@ save out1p out1n out2p out2n
 tran 5p %dn 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata %s %s
 .endc"""
 

@@ -84,7 +84,7 @@ save {" ".join(nodes)}
 tran 5p {stop} 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+option numdgt=12
 wrdata {name} {cols}
 .endc"""
 
@@ -104,9 +104,8 @@ tran 5p %.6gn 0 5p
 rusage time
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata switch.txt %s
-option numdgt=6
 wrdata stress_sw_w.txt %s
 .endc"""
 

@@ -45,7 +45,7 @@ save out1p out1n out2p out2n xdut.t1p xdut.t1n xdut.t2p xdut.t2n
 tran 5p %s %s %s
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata wide.txt %s
 .endc"""
 

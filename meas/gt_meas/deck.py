@@ -140,6 +140,7 @@ def run_many(jobs, parallel=2):
 
 
 # 100 ns: at ss_cold the frequency over 50-100 ns is within 0.3 MHz of that over 100-150 ns
+# numdgt=12 in every wrdata of a judged figure: a waveform must not round it (R19)
 FREQ_BODY = """ven en_src 0 {vdd}
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
 .control
@@ -147,7 +148,7 @@ save out1p out1n out2p out2n
 tran 5p 100n 40n 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata freq.txt v(out1p) v(out1n) v(out2p) v(out2n)
 .endc"""
 
@@ -214,7 +215,7 @@ def steer_body(tag, nodes):
     return (STEER_BODY.replace("save out1p out1n out2p out2n",
                                "save out1p out1n out2p out2n " + " ".join(extra))
             .replace("tran 5p 150n 80n 5p", "tran 5p 150n 0 5p")
-            .replace(".endc", f"option numdgt=6\nwrdata stress_{tag}.txt {cols}\n.endc"))
+            .replace(".endc", f"wrdata stress_{tag}.txt {cols}\n.endc"))
 
 
 def steer(out, specs, parallel=2, nodes=None):
