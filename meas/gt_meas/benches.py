@@ -91,12 +91,10 @@ def offset(d):
     return [("phase_deg", locked_lock(Path(d) / "offset.txt").phase_deg)]
 
 
-def settle(files, t_enable, refs=None):
-    """Worst start-up settling time (ns) over `files`, and {file: ns}.
-    Each run must end locked. refs: {file: (amp1, amp2, phase_deg)} steady-state values from
-    separate runs (see osc.settle), for the files that have them."""
+def settle(files, t_enable):
+    """Worst start-up settling time (ns) over `files`, and {file: ns}. Each run must end
+    locked, and is judged against its own final state (osc.settle: its last 20 ns)."""
     files = list(files)
-    refs = refs or {}
     if not files:
         raise MeasureError("no start-up waveform files")
     per = {}
@@ -105,7 +103,7 @@ def settle(files, t_enable, refs=None):
         lk = osc.lock(t, v1, v2)
         if not lk.locked:
             raise MeasureError(f"{Path(f).name}: run does not end locked")
-        per[str(f)] = osc.settle(t, v1, v2, t_enable, ref=refs.get(str(f))).settle_s * 1e9
+        per[str(f)] = osc.settle(t, v1, v2, t_enable).settle_s * 1e9
     return max(per.values()), per
 
 
