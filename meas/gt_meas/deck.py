@@ -52,9 +52,22 @@ def inline(path, seen=None):
     return "\n".join(out)
 
 
+def corner_params(header):
+    """The .param lines of the header itself (continuations kept), not of its includes."""
+    out, keep = [], False
+    for ln in Path(header).read_text().splitlines():
+        if not ln.startswith("+"):
+            keep = ln.lstrip().lower().startswith(".param")
+        if keep:
+            out.append(ln)
+    return out
+
+
 def pair_deck(title, params, body):
     """A whole deck: header, cells, gt_pair and its drive with `params` (.param lines), then
-    `body` (sources and the control section)."""
+    `body` (sources and the control section), then the header's .params again: the last
+    definition wins in ngspice, so a corner's params (rtune) override the drive's defaults, as
+    in signoff's own decks."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     return "\n".join([
         f"* {title}",
@@ -63,6 +76,8 @@ def pair_deck(title, params, body):
         *(f".param {k}={v}" for k, v in params.items()),
         inline(ROOT / "benches" / "pair_tb.inc"),
         body,
+        "* the corner's params, last",
+        *corner_params(header),
         ".end",
         ""])
 
