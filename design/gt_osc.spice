@@ -51,14 +51,15 @@ XRB2 gb2 vbs vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 XCF1 tp tn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=15.3
 XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=15.3
 
-* tuning divider: vtf = 0.67*vtune (source voltage; 0.86 of the pin's own), Kvco x 0.67
-* 2.4 k over 15.1 k, 5 kOhm pin source on top; stiffer source: Kvco up to +28 %
+* tuning divider: vtf = 0.67*vtune from a 250 Ohm driver, Kvco x 0.67 (design review R17)
+* 7.15 k over 15.1 k: the series resistance on chip, so a 0-1 kOhm driver moves Kvco -3..+1 %
 * maps the turnovers (0.3, 0.7 V of vtf) to ~0.45, 1.05 V of the pin: the band fits every corner
 * draws vtune / 22.5 kOhm when on (80 uA at 1.8 V)
 * settling: tau 20-35 ns (5 kOhm Thevenin, 4-7 pF on vtf), so the ~1 uA into vtf once the pair
 *   runs and the channels' charge at enable settle within start-up; 140 k, 35 k dividers let the
 *   phase creep 0.3-2 us (design failures)
-XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=9.5
+* XRT1 l = 30.6: 2.4 k + 4.75 k, the former 5 kOhm bench source less a 250 Ohm driver
+XRT1 vtune vtf vss sky130_fd_pr__res_high_po w=1.41 l=30.6
 XRT2 vtf rtb vss sky130_fd_pr__res_high_po w=1.41 l=64.3
 * divider switch: open in power-down, no pin current (design review R10), vtf at the pin
 * gate at vdd/2: W/L = 40, ~0.4 kOhm at ss_cold, 3 % of the divider; L = 0.5 leaks pA at ff_hot

@@ -25,7 +25,7 @@ namespace eval gto {
         cf    {sky130_fd_pr__cap_mim_m3_1 w 17.7 l 15.3} \
         ct    {sky130_fd_pr__cap_mim_m3_1 w 22.35 l 22.35} \
         rb    {sky130_fd_pr__res_high_po_1p41 l 7.5 nx 4} \
-        rt1   {sky130_fd_pr__res_high_po_1p41 l 9.5} \
+        rt1   {sky130_fd_pr__res_high_po_1p41 l 30.6} \
         rt2   {sky130_fd_pr__res_high_po_1p41 l 10.72 nx 6} ]
     # XM1/XM2: 30 pairA / pairB units each; XMT: 2 tail halves; XVA/XVB: one va/vb each side;
     # XCA*: 2 cc, XCB*: 3 cc a side; XRT2: 6 pieces in series (64.3 um)
@@ -300,13 +300,16 @@ proc gt_osc_draw {} {
     # --- tuning divider: XRT1 (vtune bottom, vtf top), XRT2 in six series pieces
     set xt1 164.1
     set xt2 172.6
+    # XRT1 30.6 um (R17): its heads' contacts at +-(l/2 + 0.25 .. l/2 + 1.75), the vtune end
+    # just reaching the vtune line (Yc - 16)
+    set ht1 [expr {[dict get [lrange [dict get $gto::T rt1] 1 end] l] / 2.0}]
     gto::dev XRT1 rt1 $xt1 $Yc 1
     gto::dev XRT2 rt2 $xt2 $Yc 1
-    gto::via 1 [expr {$xt1-0.5}] [expr {$Yc-6.5}] [expr {$xt1+0.5}] [expr {$Yc-5.0}]
-    gto::r metal2 [expr {$xt1-0.3}] [expr {$Yc-16.5}] [expr {$xt1+0.3}] [expr {$Yc-5.0}]
+    gto::via 1 [expr {$xt1-0.5}] [expr {$Yc-$ht1-1.75}] [expr {$xt1+0.5}] [expr {$Yc-$ht1-0.25}]
+    gto::r metal2 [expr {$xt1-0.3}] [expr {$Yc-$ht1-1.75}] [expr {$xt1+0.3}] [expr {$Yc-15.5}]
     gto::via 2 [expr {$xt1-0.3}] [expr {$Yc-16.4}] [expr {$xt1+0.3}] [expr {$Yc-15.6}]
-    gto::via 1 [expr {$xt1-0.5}] [expr {$Yc+5.0}] [expr {$xt1+0.5}] [expr {$Yc+6.5}]
-    gto::r metal2 [expr {$xt1-0.3}] [expr {$Yc+5.0}] [expr {$xt1+0.3}] [expr {$Yc+27.0}]
+    gto::via 1 [expr {$xt1-0.5}] [expr {$Yc+$ht1+0.25}] [expr {$xt1+0.5}] [expr {$Yc+$ht1+1.75}]
+    gto::r metal2 [expr {$xt1-0.3}] [expr {$Yc+5.8}] [expr {$xt1+0.3}] [expr {$Yc+27.0}]
     gto::via 2 [expr {$xt1-0.3}] [expr {$Yc+26.1}] [expr {$xt1+0.3}] [expr {$Yc+26.9}]
     set p1 [expr {$xt2 - 2.5*1.89}]
     set p6 [expr {$p1 + 5*1.89}]
