@@ -189,3 +189,92 @@ the schematic. The build that followed (this one) answers each case as below.
        low-pass's bypass opening and two circuit faults), 1657 s for `make test` (1447 s of it
        the pair's spec check; f315134, with the same runs, took 1468 s); steer runs and wide probes 150 ns,
        pair/band/supply and the stress pin runs 100 ns
+
+Third and fourth reviews: the design as signed off, and the plan for the lean bias
+-----------------------------------------------------------------------------------
+
+Two reviews read the signed-off build (R15-R24) and the plan for the lean bias and the
+quadrature mode (R25-R29). This table says what is built so far; "open" means listed in
+signoff/pending or not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R15
+     - Tank wiring resistance hidden by the capacitance-only extraction.
+     - high
+     - Not built yet (the next issue: tank bars fed near their middle, hand figures in the
+       layout script, a resistance-extraction guard).
+     - open
+   * - R16
+     - Tail return resistance (about 9 Ohm, 49 mV at 5.4 mA).
+     - high
+     - Not built yet (the next issue).
+     - open
+   * - R17
+     - Tuning gain set by the user's driver: the 5 kOhm of the divider was the bench's source.
+     - high
+     - Built: gt_osc's upper divider resistor is 7.15 kOhm on chip (drawn 30.6 um); the benches
+       drive the tuning pins from 250 Ohm (pair_tb.inc, rtune); make crossings adds the three
+       signed-off corners with the pins driven from 1 kOhm (tt_r1k, ss_cold_r1k, ff_hot_r1k).
+     - every row with the 250 Ohm drive; make crossings (not yet run with the 1 kOhm corners)
+   * - R18
+     - The bias low-pass's bypass moves the pair 0.5-0.9 us after it has settled; gt_bias has
+       178 instances.
+     - high
+     - Open: a lean gt_bias (38 instances, dividers and a mirror, no loop, no timer) is drawn up
+       and run at block level only; not installed (see design failures 45). The startup bench's
+       2 us run now shows the kick (own row vbs_settle, listed in signoff/pending).
+     - own row vbs_settle (open); bias_loop's rows stay with the loops that remain
+   * - R19
+     - Device-voltage figures rounded to a pass (1.98004 V printed as 1.98).
+     - high
+     - Built: every figure prints 10 significant digits (gt_meas.fig), and every waveform that
+       feeds one is written with 12 digits. The gt_bias rows that the rounding passed at ff_hot
+       are listed in signoff/pending with their figures.
+     - tests/test_meas_report.py; the device-voltage rows at every corner
+   * - R20
+     - Reach and amplitude read short of the lock edge.
+     - medium
+     - Not built yet (the next issue).
+     - open
+   * - R21, R22
+     - Lock checks that cannot fail; a silent default for fine_vd.txt.
+     - medium, low
+     - Not built yet (the next issue).
+     - open
+   * - R23
+     - Start-up judged against a mirror of the +60 deg run.
+     - low
+     - Built: every start-up run is judged against its own last 20 ns; the upper +60 deg run goes
+       on to 2 us, so a late drift shows against its own final state.
+     - startup row, every corner
+   * - R24
+     - Reference tolerance not stated.
+     - low
+     - Not built yet (the next issue).
+     - open
+   * - R25-R27
+     - Quadrature mode: the crossing's side, a wrong-sequence lock, the error budget.
+     - high
+     - Not built yet (the quadrature issue).
+     - open
+   * - R28
+     - Quad-mode current without the lean bias.
+     - medium
+     - Not built yet (needs the lean gt_bias: dividers at about 1 kOhm Thevenin).
+     - open
+   * - R29
+     - The lean bias's settling and noise: vbs's network (about 34 pF) behind 1 kOhm settles
+       within 10 mV only after 180-200 ns.
+     - medium
+     - Open: confirmed at block level (design failures 45): at 1 kOhm the vbs port and the
+       switch channels reach 10 mV of final 181-199 ns after enable at the three corners; the
+       fix planned is 500 Ohm Thevenin for vbs.
+     - own row vbs_settle (startup bench's 2 us run: t_vbs_ns, vbs_lead_ns)

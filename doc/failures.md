@@ -313,3 +313,23 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     with the low-pass they sat on the port, behind 150 kOhm, where the pair has none.
     Fix: the bench's copies removed; the vbs loop's margins moved by 0.05 deg and 0.03 dB
     (signoff sim of bias_loop at the three corners).
+
+## The third build: a lean gt_bias (design review R18, R28, R29), not yet installed
+
+45. **The lean gt_bias's first cut misses three things at block level** (block runs of
+    build-only benches at tt, ss_cold and ff_hot, the core's bias loads as lumped R and C, no
+    tank swing; commit on branch wip-lean-gt-bias, not on main). The cut: 38 instances; vbv
+    and vbs from res_high_po dividers (2 k + 2 k; vbv over two diodes) under a cascoded pfet
+    switch; the range decode as two CMOS NORs on soft rails vdl and vsl (the divider's top and
+    foot, 25-60 mV inside the supplies, present only when on); an RC hold-off (35 k, 1 pF)
+    switched by vdl; vbn and vbb held on vsl, not vss. Levels: vbv 1.572 / 1.490 / 1.637 V (tt /
+    ss_cold / ff_hot, against 1.452 / 1.405 / 1.490 V of the installed block: about 0.1 V high,
+    the diodes too small), vbs 0.895 / 0.800 / 0.987 V, 1.02 / 0.91 / 1.13 mA. Misses:
+    (1) vbs's network (about 34 pF) behind 1 kOhm reaches 10 mV of final only 181-199 ns after
+    enable, about the start-up time (R29): vbs needs about 500 Ohm; (2) device voltage at ff_hot,
+    printed at full precision: vbb and vbn 3.3 and 1.6 mV below vss 3 ns after enable (1.9833 V,
+    before vsl lifts them), the hold-off node hd 0.65 mV below vss at a range switch (1.98065 V:
+    it rests on vss through 35 kOhm; to rest on vsl instead), and the enable filter's node
+    16 uV over vdd at a range switch (its pull-down's source to go on vsl); (3) the hold-off
+    ends 40 ns after enable, earlier than vbs's network is biased. Not installed; the installed
+    gt_bias (with the regulators and the low-pass) stays until these are mended.
