@@ -24,7 +24,7 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 | block | file | what |
 |---|---|---|
-| gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider (opened in power-down) and filter |
+| gt_osc | design/gt_osc.spice | one core: cross-coupled nfet_01v8 pair, 5.4 mA NMOS tail, two-segment AC-coupled inversion-mode varactors, fixed MIM, tuning divider with its series resistance on chip (opened in power-down) and filter |
 | gt_coupler | design/gt_coupler.spice | per path: Rw = 900 Ohm; fine branch Rf/2 - Cs - TG - Cs - Rf/2, symmetric about the TG, AC-coupled so the switch channel sits at vdd/2; decaps on the switch gate drives |
 | gt_core | design/gt_core.spice, layout/gt_core.tcl | two gt_osc and one gt_coupler: the drawn cell (Magic), simulated extracted |
 | gt_bias | design/gt_bias.spice | staged reference mirror, power-down switches, enable sequencing with the tails' hold-off, range decode (on soft rails inside the supplies); vbn (tails), vbb (buffers), vbv and vbs (varactor and switch biases) from two small regulators, each behind a 150 kOhm low-pass bypassed through start-up |
@@ -33,6 +33,19 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 | gt_pair | design/gt_pair.spice | the IP top, with estimated wire loads outside the drawn core |
 
 ## Results
+
+This landing (issue "a lean gt_bias, the tuning gain on chip, figures at full precision"), in
+part: every figure is now printed at 10 significant digits and every waveform that feeds one is
+written at 12 (design review R19); the tuning divider's series resistance is on chip and the
+benches drive the tuning pins from 250 Ohm (R17); each start-up run is judged against its own
+final state and the upper +60 deg run goes on to 2 us (R23). At full precision the installed
+gt_bias misses its three device-voltage rows at ff_hot by 0.35-37 uV (signoff sim of the stress
+bench at ff_hot on commit 079e4f2, extracted core: 1.980037195, 1.980000353 and 1.980031665 V), and its low-pass
+bypass keeps vbs from settling within 10 mV until about 600 ns (own row vbs_settle); all four
+stand in signoff/pending. The lean gt_bias that replaces it (R18, R28, R29) is not installed yet:
+its first cut ran at block level only (design failures 45). The figures below are those of the
+earlier clean-clone CI; the CI of this landing prints its own in `make test`.
+
 
 From the clean-clone CI of commit 671a02c (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
 0, 1657 s for `make test`, 28.0 min for the whole of `.ci/run`; f315134, with the same runs, took

@@ -23,7 +23,7 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 | vdd, vss | supply | 1.62-1.98 V | |
 | en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases; the bias low-pass's bypass opens 0.47-0.92 us after it (see "Start-up and the bias low-pass") |
 | range | in | CMOS, 1 = fine, 0 = wide | 0.5 pF to vss on chip, decoded in gt_bias. You may switch it while the pair runs (see "Switching range") |
-| vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with 17.5 kOhm to vss when enabled and draws nothing in power-down (see "Driving the tuning pins") |
+| vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with about 22 kOhm to vss when enabled (schematic; about 24 kOhm as drawn) and draws nothing in power-down (see "Driving the tuning pins") |
 | ibias | in | sinks 20 uA | from your reference's pfet mirror; opened in power-down |
 | out1p, out1n, out2p, out2n | out | about vdd - 1.0 V DC | source followers, 1.5 mA a side, for a next-stage input of about 100 fF |
 
@@ -132,8 +132,10 @@ to -116.1 with it). A filter that slow cannot follow the start-up, so a switch a
 on in power-down, carries the start-up and opens 0.47 us (ff_hot) to 0.92 us (ss_cold) after the
 enable edge, long after the pair has settled. As it opens the phase moves by less than 1 deg, and
 the ports' residue decays with the filter's 3.6 us (1000-ns runs from the enable edge at +60 deg;
-the start-up bench runs its upper +60 deg case past the opening at every corner and still finds it
-within 5 deg of final). So within the first 0.92 us after enable the phase noise is that of the
+the start-up bench now runs its upper +60 deg case to 2 us at every corner and judges it against its
+own final state, within 5 deg of it; it also prints when vbs's network stays within 10 mV of final:
+about 600 ns at tt, after the bypass's kick, so the own row vbs_settle is listed as missed until
+the lean bias without the bypass is installed). So within the first 0.92 us after enable the phase noise is that of the
 unfiltered biases; for the full figure, wait 1 us. If you cycle en faster than that, the bypass
 never opens.
 
@@ -174,14 +176,16 @@ trim Vd.
 
 ### Driving the tuning pins
 
-Each tuning pin feeds an on-chip divider (2.4 kOhm over 15.1 kOhm, with the specified 5 kOhm
-driver the varactors see 0.67 of the driver's voltage) and a 2 pF filter: a pin step settles
-with a time constant of 20-35 ns. The tuning figures assume a 5 kOhm source: a stiffer driver
-raises Kvco by up to 28 %. The driver's own noise reaches the varactors: with 5 kOhm, the
-tuning nets' term of the phase-noise estimate is -113.6 to -117.3 dBc/Hz at 1 MHz and the
-largest term of the sum, so a quieter driver (lower impedance, filtered) lowers the phase noise
-further. In power-down the divider is open and the pins draw
-no DC current; after the enable edge the divider settles within the start-up time.
+Each tuning pin feeds an on-chip divider (7.15 kOhm over 15.1 kOhm: with a 250 Ohm driver the
+varactors see 0.67 of the driver's voltage) and a 2 pF filter: a pin step settles with a time
+constant of 20-35 ns. The divider's series resistance is on chip (design review R17), so the
+tuning gain hardly depends on your driver: from 0 to 1 kOhm of source impedance the divider's
+ratio moves by +1.1 to -3.2 % against the 250 Ohm that every figure here uses (by hand from the
+divider; the signed-off rows are run with 250 Ohm). make crossings runs the pins from 1 kOhm at the
+three signed-off corners' conditions; that run is not yet recorded. The driver's own noise
+reaches the varactors, so a quiet driver (low impedance, filtered) keeps the tuning nets' term of
+the phase-noise estimate down. In power-down the divider is open and the pins draw no DC current;
+after the enable edge the divider settles within the start-up time.
 
 ## The model
 
