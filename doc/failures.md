@@ -333,3 +333,10 @@ Each entry: what failed, the cause, the fix. Figures name the bench and corner t
     16 uV over vdd at a range switch (its pull-down's source to go on vsl); (3) the hold-off
     ends 40 ns after enable, earlier than vbs's network is biased. Not installed; the installed
     gt_bias (with the regulators and the low-pass) stays until these are mended.
+    Second cut (branch wip-lean-gt-bias, block runs at ff_hot and ss_cold): vbs at 500 Ohm
+    Thevenin (1 k + 1 k): the port within 10 mV of final 139-141 ns after enable, the switch
+    channels 167-174 ns; the vbv diodes four times wider: 1.563 / 1.440 V (ff_hot / ss_cold);
+    hold-off 70 k; the hold-off switch and the enable pull-down on vsl: the enable-edge kicks on
+    vbn and vbb are gone (1.9799996 V). Still open: the enable filter's node goes 39 uV below vss
+    at the disable edge (vsl's fall through the pull-down's gate, 1.9800387 V), and 1.56 / 1.24 mA
+    of bias current (ff_hot / ss_cold) against the plan's 0.9 mA at ff_hot.
