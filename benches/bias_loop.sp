@@ -81,6 +81,8 @@ x4 vdd vref v4bv v4bs loopenv
 is4 0 x4.xdut.fbs dc 0 ac 1
 
 .control
+* figures at full precision (design review R19)
+option numdgt=10
 set num_threads=1
 save x2.xdut.vbvr x4.xdut.vbsr x1.xdut.fbv x2.xdut.fbv x3.xdut.fbs x4.xdut.fbs vmv#branch vms#branch
 ac dec 40 10 20g

@@ -7,6 +7,8 @@
 .include pair_tb.inc
 ven en_src 0 0
 .control
+* figures at full precision (design review R19)
+option numdgt=10
 save vdd#branch vib#branch vt1s#branch vt2s#branch ven#branch vrng#branch
 tran 50p 200n 0 50p
 * current of each pin's source (ammeter vib: ibias)

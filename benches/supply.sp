@@ -7,6 +7,8 @@
 ven en_src 0 {vdd}
 .ic v(xdut.t1p)={vdd+0.5m} v(xdut.t1n)={vdd-0.5m} v(xdut.t2p)={vdd+0.5m} v(xdut.t2n)={vdd-0.5m}
 .control
+* figures at full precision (design review R19)
+option numdgt=10
 save vdd#branch vib#branch vt1s#branch vt2s#branch ven#branch vrng#branch
 tran 5p 100n 0 5p
 * current of each pin's source (ammeter vib: ibias)
