@@ -43,8 +43,12 @@ gt_bias misses its three device-voltage rows at ff_hot by 0.35-37 uV (signoff si
 bench at ff_hot on commit 079e4f2, extracted core: 1.980037195, 1.980000353 and 1.980031665 V), and its low-pass
 bypass keeps vbs from settling within 10 mV until about 600 ns (own row vbs_settle); all four
 stand in signoff/pending. The lean gt_bias that replaces it (R18, R28, R29) is not installed yet:
-its first cut ran at block level only (design failures 45). The figures below are those of the
-earlier clean-clone CI; the CI of this landing prints its own in `make test`.
+its first cut ran at block level only (design failures 45). Clean-clone CI of aad8f25 (`.ci/run`, empty HOME, 8 cores): SIGNOFF OPEN (only the four rows
+above fail; gt_core.toml SIGNOFF PASS), 1661 s for `make test`, 28.0 min for the whole of
+`.ci/run`, against the 20 min the issue aims at; start-up is now judged against each run's own
+final state, 232.3 ns worst (ss_cold, extracted core), band margin 30.99 MHz (ss_cold), amplitude
+0.725 V, fine ratio 0.407, offset -1.42 deg, 17.39 mA, 10.9 nA, model agreement 1.83 deg, phase
+noise -112.7 dBc/Hz (model). The paragraph below is the earlier clean-clone CI's.
 
 
 From the clean-clone CI of commit 671a02c (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit

@@ -84,7 +84,7 @@ Figures per corner (extracted, same run):
 | wide reach at 2400 / 2483.5 MHz, + side (deg, at Vd mV) | 75.7 at 158 / 83.1 at 182 | 74.1 at 159 / 67.7 at 212 | 75.9 at 193 / 79.8 at 175 | wide |
 | least tank amplitude near the lock edges (V) | 0.789 | 0.725 | 0.858 | wide |
 | Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 138 / 157 | 135 / 196 | 165 / 153 | startup |
-| start-up, worst run (ns) | 170 (2400, +60) | 194 (2483.5, +60) | 144 (2483.5, +60) | startup |
+| start-up, worst run (ns), each run against its own final state (clean-clone CI of aad8f25) | 183 (2400, +60) | 232 (2483.5, +60, the 2 us run) | 163 (2483.5, +60, the 2 us run) | startup |
 | phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r | 0.360 / 0.090, 0.251 | 0.362 / 0.147, 0.406 | 0.334 / 0.068, 0.204 | fine |
 | relock after a range switch, wide to fine / fine to wide (ns) | 24.9 / 20.0 | 45.3 / 25.0 | 15.7 / 21.0 | stress |
 | fine-range phase at the Vd of +60 deg wide (deg) | 13.2 | 21.5 | 10.6 | stress |
