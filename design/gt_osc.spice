@@ -54,7 +54,7 @@ XCF2 tn tp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=15.3
 * tuning divider: vtf = 0.67*vtune from a 250 Ohm driver, Kvco x 0.67 (design review R17)
 * 7.15 k over 15.1 k: the series resistance on chip, so a 0-1 kOhm driver moves Kvco -3..+1 %
 * maps the turnovers (0.3, 0.7 V of vtf) to ~0.45, 1.05 V of the pin: the band fits every corner
-* draws vtune / 22.5 kOhm when on (80 uA at 1.8 V)
+* draws vtune / 22.3 kOhm when on (81 uA at 1.8 V)
 * settling: tau 20-35 ns (5 kOhm Thevenin, 4-7 pF on vtf), so the ~1 uA into vtf once the pair
 *   runs and the channels' charge at enable settle within start-up; 140 k, 35 k dividers let the
 *   phase creep 0.3-2 us (design failures)

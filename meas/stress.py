@@ -9,7 +9,8 @@ Runs, enabled from the start with the 1 mV tank imbalance (100 ns: the swing is 
     its mirror image (the cores swap roles, and every pair of both cores is listed), so it is not
     run: a whole run of commit 21029c0 ran both at every corner, and each -60 run's worst pair
     was the +60 run's device in the other core, within 3.5 mV (at most 1.566 V, ff_hot).
-and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide and fine (200 ns),
+and two runs from the enable edge (second review R11), Vd = 0 at vdd/2, wide (1000 ns: past the
+opening of the installed gt_bias's start-up bypass of the vbv/vbs low-pass) and fine (200 ns),
 with the start-up bench's edge, imbalance and tank noise; and two to power-down while running
 (en falls at 80 ns, 260 ns), Vd = 0 at vdd/2, wide and fine.
 Then range switching while the pair runs (design review R13): one 440-ns run at the Vd of +60 deg
@@ -64,6 +65,11 @@ inz2 xdut.t2p xdut.t2n dc 0 trrandom(2 50p 0 0.74u 0)"""
 # to power-down while running: en falls at 80 ns (100 ps edge); 180 ns more for the biases'
 # collapse and the hold-off's return (enbd rises about 100 ns after the edge)
 OFF = "ven en_src 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)"
+
+
+# the wide-range wake run goes on past the installed gt_bias's bypass opening, 0.47-0.92 us
+# after enable (ff_hot to ss_cold): 200 ns only once the lean bias without it is installed
+WAKE_LONG = "1000n"
 
 
 def body(nodes, name, wake=False, off=False, stop=None):
@@ -173,7 +179,7 @@ def main():
     spec_w, spec_f = [(f"p60_{tag}", vcm, r, 60.0) for r, tag in ((0, "w"), (1, "f"))]
     jobs = [job(out, "lo_w", 0, 0, 0, nodes), job(out, "hi_w", "{vdd}", "{vdd}", 0, nodes),
             job(out, "lo_f", 0, 0, 1, nodes), job(out, "hi_f", "{vdd}", "{vdd}", 1, nodes),
-            job(out, "wake_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, True),
+            job(out, "wake_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, True, stop=WAKE_LONG),
             job(out, "wake_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, True),
             job(out, "off_w", "{vdd/2}", "{vdd/2}", 0, wake_nodes, off=True),
             job(out, "off_f", "{vdd/2}", "{vdd/2}", 1, wake_nodes, off=True)]
