@@ -278,3 +278,9 @@ signoff/pending or not yet built.
        switch channels reach 10 mV of final 181-199 ns after enable at the three corners; the
        fix planned is 500 Ohm Thevenin for vbs.
      - own row vbs_settle (startup bench's 2 us run: t_vbs_ns, vbs_lead_ns)
+   * - D1
+     - Datasheet conditions wider than its runs: pins near vdd at enable (ff_hot), regulator
+       margins with the bypass on, the fine ratio at vdd/2, below the band at ss_cold.
+     - low
+     - Datasheet narrowed; the cases stated.
+     - documents only

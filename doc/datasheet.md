@@ -23,7 +23,7 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 | vdd, vss | supply | 1.62-1.98 V | |
 | en | in | CMOS, 1 = on | power-down below 1 uA, every pin's source counted. After the enable edge the tails wait about 60-105 ns (hold-off) for the switch biases; the bias low-pass's bypass opens 0.47-0.92 us after it (see "Start-up and the bias low-pass") |
 | range | in | CMOS, 1 = fine, 0 = wide | 0.5 pF to vss on chip, decoded in gt_bias. You may switch it while the pair runs (see "Switching range") |
-| vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with about 22 kOhm to vss when enabled (schematic; about 24 kOhm as drawn) and draws nothing in power-down (see "Driving the tuning pins") |
+| vtune1, vtune2 | in | 0 to vdd | Vd = vtune2 - vtune1 steers the phase; positive Vd makes core 2 lead. Raising a pin raises its core's frequency; the common mode sets the frequency. Each pin loads its driver with about 22 kOhm to vss when enabled (schematic; about 24 kOhm as drawn) and draws nothing in power-down (see "Driving the tuning pins"). With a tuning pin near vdd at the fast corner and 1.98 V, that core's tuning-divider switch exceeds 1.98 V just after the enable edge (failing the device-voltage row there; see "Limits and open items") |
 | ibias | in | sinks 20 uA | from your reference's pfet mirror; opened in power-down |
 | out1p, out1n, out2p, out2n | out | about vdd - 1.0 V DC | source followers, 1.5 mA a side, for a next-stage input of about 100 fF |
 
@@ -56,7 +56,7 @@ stretch rows are missed (see "Limits and open items").
 | Wide range: most positive locked phase difference | at least 60 | 67.683 | deg | ss_cold | 67.683 | 75.889 | met (extracted) |
 | Wide range: most negative locked phase difference | at most -60 | -67.586 | deg | ss_cold | -75.784 | -67.586 | met (extracted) |
 | Least peak differential amplitude on either tank, anywhere in the locked wide range | at least 0.6 | 0.7251 | V | ss_cold | 0.7251 | 0.8577 | met (extracted) |
-| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40619 |  | ss_cold | 0.20364 | 0.40619 | met (extracted) |
+| Fine-range phase sensitivity at zero detuning over that of the wide range | at most 0.5 | 0.40619 |  | ss_cold, at vcm = vdd/2, which lies below the band there; inside the band the ratio is higher | 0.20364 | 0.40619 | met (extracted) |
 | Enable edge to both amplitudes within 1 dB and the phase within 5 deg of final | at most 250 | 193.62 | ns | ss_cold | 143.66 | 193.62 | met (extracted) |
 | Fine range, zero differential tuning, untrimmed, over the mismatch run | at least -5, at most 5 | -1.3228 | deg | tt sample 7 | -1.3228 | 0.68117 | met (extracted), 30 samples |
 | Active current, enabled | at most 22 | 17.382 | mA | tt | 17.382 | 17.382 | met (extracted) |
@@ -65,14 +65,14 @@ stretch rows are missed (see "Limits and open items").
 | Phase noise at 1 MHz offset, Leeson estimate from .noise device data (model) | at most -112 | -112.5 | dBc/Hz | ff_hot | -116.1 | -112.5 | met (model) (stretch) |
 | Wide range reaches +80 deg, locked | at least 80 | 67.683 | deg | ss_cold | 67.683 | 75.889 | missed (extracted) (stretch) |
 | Wide range reaches -80 deg, locked | at most -80 | -67.586 | deg | ss_cold | -75.784 | -67.586 | missed (extracted) (stretch) |
-| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, at Vd = 0 and steered to +-60 deg in both ranges, from the enable edge and through a range switch each way (R1, R11, R13) | at most 1.98 | 1.8954 | V | ff_hot | 1.6374 | 1.8954 | met (extracted) |
+| Largest gate-source, gate-drain or drain-source voltage of a varactor, switch, pair, tail or buffer device, in both ranges: with the tuning pins' common mode at vdd/2, at Vd = 0 and steered to +-60 deg, from the enable edge and through a range switch each way; running at Vd = 0 with both pins at 0 and both at vdd (R1, R11, R13) | at most 1.98 | 1.8954 | V | ff_hot | 1.6374 | 1.8954 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device, from the enable edge in both ranges (R11) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of a gt_bias device through a range switch each way while the pair runs (R13) | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Largest gate-source, gate-drain or drain-source voltage of any core, buffer or gt_bias device, from the disable edge while the pair runs, in both ranges | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met (extracted) |
 | Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.332 | ns | ss_cold | 20.985 | 45.332 | met (extracted) |
 | Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.27887 | deg | ss_cold | -0.27887 | -0.070273 | met (extracted) |
-| Phase margin of the vbv regulator's loop, with its real load | at least 45 | 55.959 | deg | ff_hot | 55.959 | 59.43 | met (extracted) |
-| Phase margin of the vbs regulator's loop, with its real load | at least 45 | 65.701 | deg | ff_hot | 65.701 | 66.713 | met (extracted) |
+| Phase margin of the vbv regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 55.959 | deg | ff_hot | 55.959 | 59.43 | met (extracted) |
+| Phase margin of the vbs regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 65.701 | deg | ff_hot | 65.701 | 66.713 | met (extracted) |
 | Gain margin of the vbv regulator's loop | at least 10 | 17.92 | dB | ss_cold | 17.92 | 22.207 | met (extracted) |
 | Gain margin of the vbs regulator's loop | at least 10 | 13.589 | dB | ff_hot | 13.589 | 14.473 | met (extracted) |
 
@@ -85,7 +85,7 @@ Figures per corner (extracted, same run):
 | least tank amplitude near the lock edges (V) | 0.789 | 0.725 | 0.858 | wide |
 | Vd for 60 deg at 2400 / 2483.5 MHz (mV) | 138 / 157 | 135 / 196 | 165 / 153 | startup |
 | start-up, worst run (ns), each run against its own final state (clean-clone CI of aad8f25) | 183 (2400, +60) | 232 (2483.5, +60, the 2 us run) | 163 (2483.5, +60, the 2 us run) | startup |
-| phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r | 0.360 / 0.090, 0.251 | 0.362 / 0.147, 0.406 | 0.334 / 0.068, 0.204 | fine |
+| phase sensitivity at Vd = 0, wide / fine (deg/mV), ratio r, at vcm = vdd/2 (at ss_cold below the band; inside the band the ratio is higher) | 0.360 / 0.090, 0.251 | 0.362 / 0.147, 0.406 | 0.334 / 0.068, 0.204 | fine |
 | relock after a range switch, wide to fine / fine to wide (ns) | 24.9 / 20.0 | 45.3 / 25.0 | 15.7 / 21.0 | stress |
 | fine-range phase at the Vd of +60 deg wide (deg) | 13.2 | 21.5 | 10.6 | stress |
 
@@ -130,7 +130,9 @@ kOhm low-pass in gt_bias (with the core's and its own capacitance, a corner near
 regulators' noise would otherwise set the phase noise (-96 to -98 dBc/Hz at 1 MHz without it, -112.5
 to -116.1 with it). A filter that slow cannot follow the start-up, so a switch across each resistor,
 on in power-down, carries the start-up and opens 0.47 us (ff_hot) to 0.92 us (ss_cold) after the
-enable edge, long after the pair has settled. As it opens the phase moves by less than 1 deg, and
+enable edge, long after the pair has settled. While the bypass is on, the regulators drive the
+core's bias nets directly and their phase margins fall: vbv's below 45 deg at ff_hot and at tt,
+failing its row in that state, and vbs's to about 45 deg at ff_hot; both loops stay stable. As it opens the phase moves by less than 1 deg, and
 the ports' residue decays with the filter's 3.6 us (1000-ns runs from the enable edge at +60 deg;
 the start-up bench now runs its upper +60 deg case to 2 us at every corner and judges it against its
 own final state, within 5 deg of it; it also prints when vbs's network stays within 10 mV of final:
@@ -153,7 +155,7 @@ allow about 50 ns.
 
 Switching from fine to wide stays locked only if the wide range has a locked state at that Vd:
 sin(phase_fine) < r. The largest fine-range phase from which you can switch to wide is therefore
-asin(r): 14.5 deg at tt, 24.0 deg at ss_cold and 11.8 deg at ff_hot (r from the fine bench at vcm = vdd/2, extracted). Above it the pair slips
+asin(r): 14.5 deg at tt, 24.0 deg at ss_cold and 11.8 deg at ff_hot (r from the fine bench at vcm = vdd/2, extracted; at ss_cold that lies below the band, and inside the band r, and so this limit, is higher). Above it the pair slips
 cycles in the wide range; bring |Vd| down first, or switch at a smaller phase.
 
 No device exceeds 1.98 V through a switch (switch_bias_device_voltage). The first build's range
@@ -227,6 +229,13 @@ Rc, the offset over 1000 draws, phase noise against offset) are in the model's s
   gate-source, gate-drain and drain-source voltages stay below 1.98 V (stress bench). The vbs
   bypass switch's gate likewise rises about 0.18 V over vdd as vbs comes up, some 40 ns after
   enable (ff_hot; its other terminal voltages stay below 1.98 V).
+- With a tuning pin near vdd at the fast corner and 1.98 V, that core's tuning-divider switch
+  exceeds 1.98 V just after the enable edge (failing the device-voltage row there). In power-down
+  the switch is open and the divider's foot floats at the pin; as vbv rises, the varactors lift it
+  above the pin before vbs has closed the switch. If your supply can reach 1.98 V, raise en with
+  the pins at the band's common modes, and take them toward vdd only once the pair runs.
+- The regulators' phase-margin rows hold with the start-up bypass open; while it is on, the first
+  0.47-0.92 us after enable, vbv's margin is below 45 deg (see "Start-up and the bias low-pass").
 - The inductors are lumped models (Q = 10) without mismatch; see "Inductor matching".
 
 ## Layout
