@@ -34,41 +34,32 @@ settles in under 250 ns. Supply 1.62 to 1.98 V, -20 to 85 C.
 
 ## Results
 
-This landing (issue "a lean gt_bias, the tuning gain on chip, figures at full precision"), in
-part: every figure is now printed at 10 significant digits and every waveform that feeds one is
-written at 12 (design review R19); the tuning divider's series resistance is on chip and the
-benches drive the tuning pins from 250 Ohm (R17); each start-up run is judged against its own
-final state and the upper +60 deg run goes on to 2 us (R23). At full precision the installed
-gt_bias misses its three device-voltage rows at ff_hot by 0.35-37 uV (signoff sim of the stress
-bench at ff_hot on commit 079e4f2, extracted core: 1.980037195, 1.980000353 and 1.980031665 V), and its low-pass
-bypass keeps vbs from settling within 10 mV until about 600 ns (own row vbs_settle); all four
-stand in signoff/pending. The lean gt_bias that replaces it (R18, R28, R29) is not installed yet:
-its first cut ran at block level only (design failures 45). Clean-clone CI of aad8f25 (`.ci/run`, empty HOME, 8 cores): SIGNOFF OPEN (only the four rows
-above fail; gt_core.toml SIGNOFF PASS), 1661 s for `make test`, 28.0 min for the whole of
-`.ci/run`, against the 20 min the issue aims at; start-up is now judged against each run's own
-final state, 232.3 ns worst (ss_cold, extracted core), band margin 30.99 MHz (ss_cold), amplitude
-0.725 V, fine ratio 0.407, offset -1.42 deg, 17.39 mA, 10.9 nA, model agreement 1.83 deg, phase
-noise -112.7 dBc/Hz (model). The paragraph below is the earlier clean-clone CI's.
+From the clean-clone CI of commit 47ba8c7 (`.ci/run` with an empty HOME, 8 cores, signoff 1.6c,
+2026-12-24: SIGNOFF OPEN, exit 0; 1632 s for `make test`, 1651 s, 27.5 min, for the whole of
+`.ci/run`): every binding row of the specification is met at every corner with gt_core simulated
+from its extracted layout (gt_bias and the buffers as schematics, which is why signoff words each
+row "on the schematic"). Worst figures: band margin 30.98944604 MHz (ss_cold); wide reach
++67.47948879 / -67.35271012 deg (ss_cold, a lower bound); amplitude 0.7251487168 V (ss_cold); fine
+ratio 0.4065851186 (ss_cold, at vcm = vdd/2, which lies below the band there; inside the band the
+ratio is higher); start-up 232.3230741 ns (ss_cold, each run judged against its own final state);
+offset -1.41973131 deg over 30 samples (tt); 17.38978999 mA on (tt), 0.010946566 uA off (ff_hot);
+relock after a range switch 45.66339695 ns (ss_cold); the model within 1.833014799 deg of the
+extracted pair over +-45 deg (model_agreement, at most 5). The phase-noise stretch row is met,
+-112.6915515 dBc/Hz at 1 MHz (ff_hot; the model's estimate), since vbv and vbs reach the core
+through a low-pass whose start-up bypass opens 0.47-0.92 us after enable (design review R12).
 
-
-From the clean-clone CI of commit 671a02c (`.ci/run`, signoff 1.6c, 2026-12-24: SIGNOFF PASS, exit
-0, 1657 s for `make test`, 28.0 min for the whole of `.ci/run`; f315134, with the same runs, took
-1468 s and 24.8 min): every binding row of the specification is met at every corner with gt_core
-simulated from its extracted layout (gt_bias and the buffers as schematics, which is why signoff
-words each row "on the schematic"), and the model agrees with the extracted pair within 2.16 deg
-over +-45 deg (model_agreement, at most 5). Worst figures: band margin 32.3 MHz (ss_cold); wide
-reach +67.7 / -67.6 deg (ss_cold, a lower bound); amplitude 0.725 V; fine ratio 0.406 (ss_cold);
-start-up 194 ns (ss_cold); offset -1.32 deg over 30 samples; 17.4 mA on, 10.9 nA off (ff_hot);
-relock after a range switch 45 ns (ss_cold); every row of the project's own is met too. The
-phase-noise stretch row is met, -112.5 dBc/Hz at 1 MHz (ff_hot; the model's estimate), since vbv and
-vbs reach the core through a low-pass whose start-up bypass opens 0.47-0.92 us after enable (design
-review R12; design failures, 41); the +-80 deg reach stretch rows are printed as missed and listed
-in signoff/pending, its one row. `signoff run signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS,
-extraction, the symmetry row, the layout fault caught); the circuit faults are caught by
-fine_sensitivity (tg_pfet_gate_to_vss) and model_agreement (detuning_sign). The whole table, per
-corner figures, curves and application notes are in the datasheet; the full sweeps in the model's
-sweeps (both under doc/). signoff/pending, which `make test` prints, lists what is not yet built or
-met.
+Not met, and listed in signoff/pending, which `make test` prints: the +-80 deg reach stretch rows;
+gt_bias's three device-voltage rows at ff_hot, over 1.98 V by 0.35-37 uV at full precision
+(1.980037195, 1.980000353 and 1.980031665 V); vbs_settle (vbs's network within 10 mV only after
+the bypass's kick, 994.5575 ns after enable at ff_hot). The lean gt_bias that replaces the
+regulators and the bypass (design review R18, R28, R29) is a candidate, not installed. Two cases
+that no bench of CI runs are listed there too: a tuning pin near vdd at the enable edge at ff_hot
+overstresses the tuning divider's switch, and the regulators' phase margins fall below 45 deg
+(vbv) while the bypass is on; the phase-margin rows hold with it open. `signoff run
+signoff/gt_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, the symmetry row, the layout fault
+caught); the circuit faults are caught by fine_sensitivity (tg_pfet_gate_to_vss) and
+model_agreement (detuning_sign). The whole table, per-corner figures, curves and application
+notes are in the datasheet; the full sweeps in the model's sweeps (both under doc/).
 
 ## Set up and run
 
