@@ -199,8 +199,7 @@ divider; the signed-off rows are run with 250 Ohm). make crossings runs the pins
 three signed-off corners' conditions; that run is not yet recorded. The driver's own noise
 reaches the varactors, so a quiet driver (low impedance, filtered) keeps the tuning nets' term of
 the phase-noise estimate down. In power-down the divider is open and the pins draw no DC current;
-after the enable edge the divider settles within the start-up time. A pin near vdd at the fast
-corner and 1.98 V overstresses the divider's switch in that moment (see "Limits and open items").
+after the enable edge the divider settles within the start-up time.
 
 ## The model
 
@@ -242,9 +241,8 @@ Rc, the offset over 1000 draws, phase noise against offset) are in the model's s
   edge (vbs's regulator node against vdd), 1.980000353 V through a range switch and 1.980031665 V
   from the disable edge, over the project's 1.98 V by 0.35-37 uV (listed in signoff/pending; the
   lean gt_bias that replaces the regulators and the bypass is not installed).
-- vbs's network settles within 10 mV only after the bypass's kick: 600.9325 ns at tt and
-  994.5575 ns at ff_hot after enable, against a start-up of 183.3736542 and 162.6465328 ns (own
-  row vbs_settle, missed; listed in signoff/pending). Start-up itself is met.
+- vbs_settle (own row, missed; listed in signoff/pending): vbs's network settles within 10 mV
+  only after the bypass's kick (see "Start-up and the bias low-pass"). Start-up itself is met.
 - The buffers' follower gates reach vdd + A/2 (2.63 V at ff_hot) against the substrate; their
   gate-source, gate-drain and drain-source voltages stay below 1.98 V (stress bench). The vbs
   bypass switch's gate likewise rises about 0.18 V over vdd as vbs comes up, some 40 ns after
