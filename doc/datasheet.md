@@ -43,7 +43,8 @@ extracted), **model** (the Python model, parameterised from block runs at the sa
 
 From the clean-clone CI of commit 47ba8c7 (`.ci/run` with an empty HOME, 8 cores, signoff 1.6c,
 2026-12-24: SIGNOFF OPEN, exit 0, 1632 s for `make test`). gt_core extracted, gt_bias and the buffers
-schematic ("extracted" below; signoff words these "on the schematic"); the phase offset over 30
+schematic ("extracted" below; signoff words these "on the schematic"), except the four loop-margin
+rows, whose bench holds gt_bias alone with lumped loads; the phase offset over 30
 fixed-seed mismatch samples at tt. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
 cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low). Every binding row of the specification is
 met at every corner, and so is the phase-noise stretch row; the +-80 deg stretch rows are missed,
@@ -73,10 +74,10 @@ to 37 uV, and vbs_settle (see "Limits and open items"; all are listed in signoff
 | Range switch while the pair runs, wide to fine at the Vd of +60 deg and back: edge to both amplitudes within 1 dB and the phase within 5 deg of the new state (R13) | at most 250 | 45.66339695 | ns | ss_cold | 20.66769784 | 45.66339695 | met (extracted) |
 | Fine range, phase at zero differential tuning, no mismatch: the network's symmetry (R2) | at least -1, at most 1 | -0.2862862524 | deg | ss_cold | -0.2862862524 | -0.06855918301 | met (extracted) |
 | vbs within 10 mV over its whole network (varactor gates, switch channels) before the start-up time (R29) | at least 0 | -831.9109672 | ns | ff_hot | -831.9109672 | 59.40057414 | missed (extracted) |
-| Phase margin of the vbv regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 55.9594 | deg | ff_hot | 55.9594 | 59.43 | met (extracted) |
-| Phase margin of the vbs regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 65.7013 | deg | ff_hot | 65.7013 | 66.7127 | met (extracted) |
-| Gain margin of the vbv regulator's loop | at least 10 | 17.92001 | dB | ss_cold | 17.92001 | 22.20741 | met (extracted) |
-| Gain margin of the vbs regulator's loop | at least 10 | 13.58942 | dB | ff_hot | 13.58942 | 14.47264 | met (extracted) |
+| Phase margin of the vbv regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 55.9594 | deg | ff_hot | 55.9594 | 59.43 | met (gt_bias schematic, lumped loads) |
+| Phase margin of the vbs regulator's loop, with its real load, with the start-up bypass open (running) | at least 45 | 65.7013 | deg | ff_hot | 65.7013 | 66.7127 | met (gt_bias schematic, lumped loads) |
+| Gain margin of the vbv regulator's loop | at least 10 | 17.92001 | dB | ss_cold | 17.92001 | 22.20741 | met (gt_bias schematic, lumped loads) |
+| Gain margin of the vbs regulator's loop | at least 10 | 13.58942 | dB | ff_hot | 13.58942 | 14.47264 | met (gt_bias schematic, lumped loads) |
 
 Figures per corner (extracted, same run):
 
